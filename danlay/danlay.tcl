@@ -1,0 +1,137 @@
+# danlay shared helpers
+
+namespace eval danlay {
+    variable grid_nm 5
+    variable messages {}
+}
+
+# Parse options against a spec of {name default check ...}
+proc danlay::options {generator spec arguments} {
+    if {[llength $arguments] % 2} {
+        error "$generator: options come in pairs, got '[lrange $arguments end end]' without a value"
+    }
+    set values [dict create]
+    foreach {name default check} $spec {
+        dict set values $name $default
+    }
+    foreach {option value} $arguments {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $values $name]} {
+            set known [join [lmap {name default check} $spec {string cat - $name}] ", "]
+            error "$generator: unknown option '$option' (known: $known)"
+        }
+        dict set values $name $value
+    }
+    foreach {name default check} $spec {
+        danlay::check_value $generator $name [dict get $values $name] {*}$check
+    }
+    return $values
+}
+
+# Check one value against a kind and range
+proc danlay::check_value {generator name value kind {low ""} {high ""}} {
+    switch -- $kind {
+        int {
+            if {![string is entier -strict $value]} {
+                error "$generator: -$name must be a whole number from $low to $high, got '$value'"
+            }
+        }
+        number {
+            if {![string is double -strict $value]} {
+                error "$generator: -$name must be a number from $low to $high, got '$value'"
+            }
+        }
+        bool {
+            if {$value ni {0 1}} {
+                error "$generator: -$name must be 0 or 1, got '$value'"
+            }
+            return
+        }
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                error "$generator: -$name must be a net name of letters, digits and underscores, got '$value'"
+            }
+            return
+        }
+        any {
+            return
+        }
+    }
+    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+        error "$generator: -$name must be from $low to $high, got '$value'"
+    }
+}
+
+# Check that a length in um lies on a grid given in nm
+proc danlay::check_grid {generator what value {grid_nm 5}} {
+    set nm [expr {$value * 1000.0}]
+    if {abs($nm - round($nm / $grid_nm) * $grid_nm) > 1e-6} {
+        error "$generator: $what must lie on the $grid_nm nm grid, got $value um"
+    }
+}
+
+# Round a length in um to the 5 nm grid
+proc danlay::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Paint a rectangle given in um
+proc danlay::rect {layer x1 y1 x2 y2} {
+    box values [danlay::snap $x1]um [danlay::snap $y1]um [danlay::snap $x2]um [danlay::snap $y2]um
+    paint $layer
+}
+
+# Place a port label on a metal rectangle
+proc danlay::pin {name layer x1 y1 x2 y2 index} {
+    box values [danlay::snap $x1]um [danlay::snap $y1]um [danlay::snap $x2]um [danlay::snap $y2]um
+    label $name c $layer
+    port make $index
+}
+
+# Stack vias from metal1 up to metal5 at a centre point
+proc danlay::via_stack {x y {from 1} {to 5}} {
+    set cut 0.1
+    set pad 0.2
+    for {set level $from} {$level < $to} {incr level} {
+        danlay::rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        danlay::rect m[expr {$level + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        danlay::rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# Draw a kit device and return its cell name
+# Any line the kit generator prints counts as an error, because it replaces
+# an illegal parameter by a legal one and only says so.
+proc danlay::device {generator device parameters} {
+    variable messages
+    set messages {}
+    load danlay_scratch -quiet
+    rename ::puts ::danlay::_puts
+    proc ::puts {args} {
+        lappend ::danlay::messages [lindex $args end]
+    }
+    box values 0 0 0 0
+    set failed [catch {magic::gencell sg13g2::$device danlay_scratch {*}$parameters} result]
+    rename ::puts {}
+    rename ::danlay::_puts ::puts
+    if {$failed} {
+        error "$generator: the kit generator for $device failed: $result"
+    }
+    if {[llength $messages]} {
+        catch {select cell danlay_scratch; delete}
+        error "$generator: the kit generator for $device printed '[string trim [lindex $messages 0]]'"
+    }
+    set name [instance list celldef danlay_scratch]
+    select cell danlay_scratch
+    delete
+    select clear
+    return $name
+}
+
+# Place a cell with its origin at a point in um
+proc danlay::place {cell instance x y} {
+    box values [danlay::snap $x]um [danlay::snap $y]um [danlay::snap $x]um [danlay::snap $y]um
+    getcell $cell child 0 0 parent [danlay::snap $x]um [danlay::snap $y]um
+    identify $instance
+    select clear
+}

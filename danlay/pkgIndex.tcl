@@ -1,0 +1,5 @@
+package ifneeded danlay 0.1 [list apply {dir {
+    source [file join $dir danlay.tcl]
+    source [file join $dir caparray.tcl]
+    package provide danlay 0.1
+}} $dir]

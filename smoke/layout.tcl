@@ -1,0 +1,26 @@
+# Smoke cells of the primitive library
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root danlay]
+package require danlay
+random seed 1
+
+set output [file join $root build gds]
+file mkdir $output [file join $root build mag]
+cd [file join $root build mag]
+
+set cells {
+    smoke_cap4    {-unit_ff 50 -n 4 -cols 2}
+    smoke_cap10sw {-unit_ff 50 -n 10 -cols 5 -switch 4}
+    smoke_cap16   {-unit_ff 25 -n 16 -cols 4}
+}
+
+# draw each cell and write its GDS
+foreach {cell options} $cells {
+    puts "smoke: drawing $cell"
+    set result [danlay::caparray $cell {*}$options]
+    load $cell
+    gds write [file join $output $cell.gds]
+    puts "smoke: $cell [dict get $result bbox] ports [dict get $result ports]"
+}
+quit -noprompt

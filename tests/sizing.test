@@ -1,0 +1,464 @@
+# TTD sizing tests
+
+package require tcltest 2.5
+tcltest::configure -verbose {body error pass skip} {*}$argv
+namespace import tcltest::test tcltest::testConstraint
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root ttd sizing.tcl]
+source $script
+
+# Run the script as a child process
+proc run {args} {
+    lassign [chan pipe] error_read error_write
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@ $error_write} out options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            close $error_write
+            close $error_read
+            return -options $options $out
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $out {} out
+    }
+    close $error_write
+    set errors [read $error_read]
+    close $error_read
+    list $status $out [string trimright $errors \n]
+}
+
+# Read one name = value line
+proc field {out name} {
+    foreach line [split $out \n] {
+        if {[regexp {^(\S+) = (.*)$} $line -> key value] && $key eq $name} {
+            return $value
+        }
+    }
+    error "no line for $name"
+}
+
+# List the corner and bound of every outside line
+proc outside {out} {
+    set found {}
+    foreach line [split $out \n] {
+        if {[regexp {^outside: (\S+) (\S+):} $line -> corner bound]} {
+            lappend found $corner $bound
+        }
+    }
+    return $found
+}
+
+proc near {value expected {tolerance 0.005}} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc number {value} {
+    format %.9g $value
+}
+
+# Hand calculation
+# Unit of side 5.72 um, CJ 1.5 fF/um^2 scaled by the cap corner, CJSW 0.04 fF/um.
+proc hand_unit {scale} {
+    expr {1.5 * $scale * 5.72 * 5.72 + 0.04 * 4 * 5.72}
+}
+
+proc hand_step_cap {scale {cres 3.0}} {
+    set on [hand_unit $scale]
+    expr {$on - $on * $cres / ($on + $cres)}
+}
+
+proc hand_full {scale c0} {
+    expr {$c0 + 10 * [hand_unit $scale]}
+}
+
+proc hand_change {tau_ps} {
+    set pi [expr {acos(-1.0)}]
+    set low [expr {$tau_ps / (1.0 + (2 * $pi * 1e6 * $tau_ps * 1e-12) ** 2)}]
+    set high [expr {$tau_ps / (1.0 + (2 * $pi * 50e6 * $tau_ps * 1e-12) ** 2)}]
+    expr {($low - $high) / $low}
+}
+
+# Bisect eq. (10) for a 5 % change
+proc hand_tau_max {} {
+    set low 1.0
+    set high 10000.0
+    for {set count 0} {$count < 100} {incr count} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[hand_change $middle] < 0.05} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+set typ 1.0
+set wcs 1.1
+set bcs 0.9
+set tau_max [hand_tau_max]
+
+puts "running the default case"
+lassign [run] default_status default_out default_errors
+
+# Default run against the hand calculation
+test sizing-1.1 {default run passes quietly} -body {
+    list $default_status $default_errors [field $default_out result]
+} -result {0 {} pass}
+
+test sizing-1.2 {side solved and rounded to 5.72 um} -body {
+    field $default_out side_um
+} -result 5.72
+
+test sizing-1.3 {unit value at every cap corner} -body {
+    list [near [field $default_out unit_typ_ff] 49.99] \
+        [near [field $default_out unit_typ_ff] [hand_unit $typ]] \
+        [near [field $default_out unit_wcs_ff] [hand_unit $wcs]] \
+        [near [field $default_out unit_bcs_ff] [hand_unit $bcs]]
+} -result {1 1 1 1}
+
+test sizing-1.4 {tau_max near 730 ps} -body {
+    list [near [field $default_out tau_max_ps] 730] \
+        [near [field $default_out tau_max_ps] $tau_max]
+} -result {1 1}
+
+test sizing-1.5 {full-code delay at tt near 203 ps} -body {
+    list [near [field $default_out tt.delay_full_ps] 203] \
+        [near [field $default_out tt.delay_full_ps] [expr {245 * [hand_full $typ 330] / 1000.0}]] \
+        [near [field $default_out tt.delay10_ps] [expr {245 * [hand_full $typ 330] / 1000.0}]]
+} -result {1 1 1}
+
+test sizing-1.6 {code 0 carries the off residue of all ten units} -body {
+    set on [hand_unit $typ]
+    set off [expr {$on * 3.0 / ($on + 3.0)}]
+    near [field $default_out tt.delay00_ps] [expr {245 * (330 + 10 * $off) / 1000.0}]
+} -result 1
+
+test sizing-1.7 {every code step equals R_in*dC} -body {
+    set expected [expr {245 * [hand_step_cap $typ] / 1000.0}]
+    set wrong {}
+    for {set code 1} {$code <= 10} {incr code} {
+        set name [format tt.step%02d_ps $code]
+        if {![near [field $default_out $name] $expected]} {
+            lappend wrong $name
+        }
+    }
+    return $wrong
+} -result {}
+
+test sizing-1.8 {group-delay change at full code at tt} -body {
+    near [field $default_out tt.gd_change_pct] \
+        [expr {100 * [hand_change [expr {245 * [hand_full $typ 330] / 1000.0}]]}]
+} -result 1
+
+test sizing-1.9 {per-corner step and full-code delay} -body {
+    set result {}
+    foreach {corner scale} [list tt $typ ss_cold $wcs ss_hot $wcs ff_cold $bcs ff_hot $bcs] {
+        lappend result [near [field $default_out $corner.step_ps] \
+                [expr {245 * [hand_step_cap $scale] / 1000.0}]] \
+            [near [field $default_out $corner.delay_full_ps] \
+                [expr {245 * [hand_full $scale 330] / 1000.0}]]
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test sizing-1.10 {per-corner R_in window} -body {
+    set result {}
+    foreach {corner scale} [list tt $typ ss_cold $wcs ff_hot $bcs] {
+        set low [expr {max(6000.0 / [hand_step_cap $scale], 100000.0 / [hand_full $scale 330])}]
+        set high [expr {min(18000.0 / [hand_step_cap $scale], 1000.0 * $tau_max / [hand_full $scale 330])}]
+        lappend result [near [field $default_out $corner.rin_min_ohm] $low] \
+            [near [field $default_out $corner.rin_max_ohm] $high]
+    }
+    return $result
+} -result {1 1 1 1 1 1}
+
+test sizing-1.11 {per-corner C_0 window at 245 ohm} -body {
+    set result {}
+    foreach {corner scale} [list tt $typ ss_hot $wcs ff_cold $bcs] {
+        set low [expr {max(0.0, 100000.0 / 245 - 10 * [hand_unit $scale])}]
+        set high [expr {1000.0 * $tau_max / 245 - 10 * [hand_unit $scale]}]
+        lappend result [field $default_out $corner.c0_min_ff] \
+            [near [field $default_out $corner.c0_max_ff] $high]
+    }
+    return $result
+} -result {0.00 1 0.00 1 0.00 1}
+
+test sizing-1.12 {common R_in window from the fast and slow corners} -body {
+    list [field $default_out rin_min_corner] \
+        [near [field $default_out rin_min_ohm] [expr {6000.0 / [hand_step_cap $bcs]}]] \
+        [field $default_out rin_max_corner] \
+        [near [field $default_out rin_max_ohm] [expr {18000.0 / [hand_step_cap $wcs]}]]
+} -result {ff_cold 1 ss_cold 1}
+
+test sizing-1.13 {closed-form tau_max gives exactly the flatness limit} -body {
+    format %.6f [sizing::gd_change_pct [sizing::tau_max_ps]]
+} -result 5.000000
+
+test sizing-1.14 {a given side replaces the solved one} -body {
+    lassign [run -side_um 6.00] status out
+    list $status [field $out side_um] [near [field $out unit_typ_ff] [expr {1.5 * 36 + 0.04 * 24}]]
+} -result {0 6.00 1}
+
+test sizing-1.15 {-unit_ff moves the solved side} -body {
+    lassign [run -unit_ff 100] status out
+    set side [field $out side_um]
+    list [expr {abs($side * 100 - round($side * 100)) < 1e-9}] \
+        [near [field $out unit_typ_ff] 100 0.002]
+} -result {1 1}
+
+# Bounds, just inside and just outside
+test sizing-2.1 {step_min: just above the bound passes} -body {
+    set bound [expr {6000.0 / [hand_step_cap $bcs]}]
+    lassign [run -rin [number [expr {$bound * 1.001}]]] status out
+    list $status [outside $out]
+} -result {0 {}}
+
+test sizing-2.2 {step_min: just below the bound fails at the fast corners} -body {
+    set bound [expr {6000.0 / [hand_step_cap $bcs]}]
+    lassign [run -rin [number [expr {$bound * 0.999}]]] status out
+    list $status [outside $out]
+} -result {1 {ff_cold step_min ff_hot step_min}}
+
+test sizing-2.3 {step_max: just below the bound passes} -body {
+    set bound [expr {18000.0 / [hand_step_cap $wcs]}]
+    lassign [run -rin [number [expr {$bound * 0.999}]]] status out
+    list $status [outside $out]
+} -result {0 {}}
+
+test sizing-2.4 {step_max: just above the bound fails at the slow corners} -body {
+    set bound [expr {18000.0 / [hand_step_cap $wcs]}]
+    lassign [run -rin [number [expr {$bound * 1.001}]]] status out
+    list $status [outside $out]
+} -result {1 {ss_cold step_max ss_hot step_max}}
+
+test sizing-2.5 {delay_full_min: just above the bound passes} -body {
+    set bound [expr {100000.0 / [hand_full $bcs 0]}]
+    lassign [run -c0_ff 0 -rin [number [expr {$bound * 1.001}]]] status out
+    list $status [outside $out]
+} -result {0 {}}
+
+test sizing-2.6 {delay_full_min: just below the bound fails at the fast corners} -body {
+    set bound [expr {100000.0 / [hand_full $bcs 0]}]
+    lassign [run -c0_ff 0 -rin [number [expr {$bound * 0.999}]]] status out
+    list $status [outside $out]
+} -result {1 {ff_cold delay_full_min ff_hot delay_full_min}}
+
+test sizing-2.7 {flatness_max: just below the bound passes} -body {
+    set bound [expr {1000.0 * $tau_max / [hand_full $wcs 2000]}]
+    lassign [run -c0_ff 2000 -rin [number [expr {$bound * 0.999}]]] status out
+    list $status [outside $out]
+} -result {0 {}}
+
+test sizing-2.8 {flatness_max: just above the bound fails at the slow corners} -body {
+    set bound [expr {1000.0 * $tau_max / [hand_full $wcs 2000]}]
+    lassign [run -c0_ff 2000 -rin [number [expr {$bound * 1.001}]]] status out
+    list $status [outside $out]
+} -result {1 {ss_cold flatness_max ss_hot flatness_max}}
+
+test sizing-2.9 {C_0 minimum: just above the bound passes} -body {
+    set bound [expr {100000.0 / 150 - 10 * [hand_unit $bcs]}]
+    lassign [run -rin 150 -c0_ff [number [expr {$bound * 1.001}]]] status out
+    list $status [outside $out] [near [field $out c0_min_ff] $bound] [field $out c0_min_corner]
+} -result {0 {} 1 ff_cold}
+
+test sizing-2.10 {C_0 minimum: just below the bound fails at the fast corners} -body {
+    set bound [expr {100000.0 / 150 - 10 * [hand_unit $bcs]}]
+    lassign [run -rin 150 -c0_ff [number [expr {$bound * 0.999}]]] status out
+    list $status [outside $out] [field $out ff_cold.c0_inside] [field $out tt.c0_inside]
+} -result {1 {ff_cold delay_full_min ff_hot delay_full_min} no yes}
+
+test sizing-2.11 {C_0 maximum: just below the bound passes} -body {
+    set bound [expr {1000.0 * $tau_max / 300 - 10 * [hand_unit $wcs]}]
+    lassign [run -rin 300 -c0_ff [number [expr {$bound * 0.999}]]] status out
+    list $status [outside $out] [near [field $out c0_max_ff] $bound] [field $out c0_max_corner]
+} -result {0 {} 1 ss_cold}
+
+test sizing-2.12 {C_0 maximum: just above the bound fails at the slow corners} -body {
+    set bound [expr {1000.0 * $tau_max / 300 - 10 * [hand_unit $wcs]}]
+    lassign [run -rin 300 -c0_ff [number [expr {$bound * 1.001}]]] status out
+    list $status [outside $out] [field $out ss_hot.c0_inside] [field $out tt.c0_inside]
+} -result {1 {ss_cold flatness_max ss_hot flatness_max} no yes}
+
+# Worst-corner picks in both orders
+test sizing-3.1 {tightest maximum first} -body {
+    sizing::tightest max {tt 5 ss_cold 1 ss_hot 2 ff_cold 3 ff_hot 4}
+} -result {tt 5}
+
+test sizing-3.2 {tightest maximum last} -body {
+    sizing::tightest max {tt 1 ss_cold 2 ss_hot 3 ff_cold 4 ff_hot 5}
+} -result {ff_hot 5}
+
+test sizing-3.3 {tightest minimum first} -body {
+    sizing::tightest min {tt -1 ss_cold 2 ss_hot 3 ff_cold 4 ff_hot 5}
+} -result {tt -1}
+
+test sizing-3.4 {tightest minimum last} -body {
+    sizing::tightest min {tt 5 ss_cold 4 ss_hot 3 ff_cold 2 ff_hot -1}
+} -result {ff_hot -1}
+
+test sizing-3.5 {C_0 minimum from the first corner} -body {
+    lassign [run -rin {tt 150 ss_cold 245 ss_hot 245 ff_cold 245 ff_hot 245}] status out
+    list $status [field $out c0_min_corner] \
+        [near [field $out c0_min_ff] [expr {100000.0 / 150 - 10 * [hand_unit $typ]}]]
+} -result {0 tt 1}
+
+test sizing-3.6 {C_0 minimum from the last corner, dict written out of order} -body {
+    lassign [run -rin {ff_hot 150 ff_cold 245 ss_hot 245 ss_cold 245 tt 245}] status out
+    list $status [field $out c0_min_corner] \
+        [near [field $out c0_min_ff] [expr {100000.0 / 150 - 10 * [hand_unit $bcs]}]]
+} -result {0 ff_hot 1}
+
+test sizing-3.7 {C_0 maximum from the first corner} -body {
+    lassign [run -rin {tt 340 ss_cold 245 ss_hot 245 ff_cold 245 ff_hot 245}] status out
+    list $status [field $out c0_max_corner] \
+        [near [field $out c0_max_ff] [expr {1000.0 * $tau_max / 340 - 10 * [hand_unit $typ]}]]
+} -result {0 tt 1}
+
+test sizing-3.8 {C_0 maximum from the last corner} -body {
+    lassign [run -rin {tt 245 ss_cold 245 ss_hot 245 ff_cold 245 ff_hot 400}] status out
+    list $status [field $out c0_max_corner] \
+        [near [field $out c0_max_ff] [expr {1000.0 * $tau_max / 400 - 10 * [hand_unit $bcs]}]]
+} -result {0 ff_hot 1}
+
+test sizing-3.9 {failure at the first corner only} -body {
+    lassign [run -rin {tt 100 ss_cold 245 ss_hot 245 ff_cold 245 ff_hot 245}] status out
+    list $status [outside $out] [field $out result]
+} -result {1 {tt step_min tt delay_full_min} fail}
+
+test sizing-3.10 {failure at the last corner only} -body {
+    lassign [run -rin {tt 245 ss_cold 245 ss_hot 245 ff_cold 245 ff_hot 500}] status out
+    list $status [outside $out] [field $out result]
+} -result {1 {ff_hot step_max} fail}
+
+test sizing-3.11 {dict order does not change the result} -body {
+    lassign [run -rin {tt 243 ss_cold 262 ss_hot 262 ff_cold 230 ff_hot 230}] first_status first
+    lassign [run -rin {ff_hot 230 ff_cold 230 ss_hot 262 ss_cold 262 tt 243}] second_status second
+    list $first_status $second_status [expr {$first eq $second}] [field $first ss_hot.rin_ohm]
+} -result {0 0 1 262}
+
+# Usage errors
+proc usage_summary {arguments option} {
+    lassign [run {*}$arguments] status out errors
+    set lines [split $errors \n]
+    list $status [expr {$out eq ""}] [llength $lines] \
+        [expr {[string first $option $errors] >= 0}] \
+        [regexp {takes|options are} $errors]
+}
+
+set index 0
+foreach {name arguments option} {
+    "missing value at the end"           {-rin}                      -rin
+    "missing value before an option"     {-rin -c0_ff 330}           -rin
+    "missing value for -side_um"         {-c0_ff 330 -side_um}       -side_um
+    "unknown option"                     {-foo 1}                    -foo
+    "bare number"                        {245}                       245
+    "option given twice"                 {-rin 245 -rin 250}         -rin
+    "-rin abc"                           {-rin abc}                  -rin
+    "-rin 1e"                            {-rin 1e}                   -rin
+    "-unit_ff abc"                       {-unit_ff abc}              -unit_ff
+    "-c0_ff 1e"                          {-c0_ff 1e}                 -c0_ff
+    "-cres_ff abc"                       {-cres_ff abc}              -cres_ff
+    "-side_um 1e"                        {-side_um 1e}               -side_um
+    "-rin hexadecimal"                   {-rin 0x10}                 -rin
+    "-rin Inf"                           {-rin Inf}                  -rin
+    "-rin NaN"                           {-rin NaN}                  -rin
+    "-rin overflow"                      {-rin 1e400}                -rin
+    "-rin negative"                      {-rin -245}                 -rin
+    "-rin zero"                          {-rin 0}                    -rin
+    "-rin below 1 ohm"                   {-rin 0.5}                  -rin
+    "-rin above 1e6 ohm"                 {-rin 2e6}                  -rin
+    "-unit_ff negative"                  {-unit_ff -50}              -unit_ff
+    "-unit_ff zero"                      {-unit_ff 0}                -unit_ff
+    "-unit_ff below the side range"      {-unit_ff 6}                -unit_ff
+    "-unit_ff above the side range"      {-unit_ff 2000}             -unit_ff
+    "-c0_ff negative"                    {-c0_ff -1}                 -c0_ff
+    "-cres_ff negative"                  {-cres_ff -3}               -cres_ff
+    "-c0_ff above the range"             {-c0_ff 2e6}                -c0_ff
+    "-side_um zero"                      {-side_um 0}                -side_um
+    "-side_um negative"                  {-side_um -5.72}            -side_um
+    "-side_um off grid"                  {-side_um 5.725}            -side_um
+    "-side_um just off grid"             {-side_um 5.7201}           -side_um
+    "-side_um above the range"           {-side_um 30.01}            -side_um
+    "dict missing a corner"              {-rin {tt 243 ss_cold 262 ss_hot 262 ff_cold 230}} -rin
+    "dict naming an unknown corner"      {-rin {tt 243 ss_cold 262 ss_hot 262 ff_cold 230 ff_hot 230 sf 240}} -rin
+    "dict with an odd length"            {-rin {tt 243 ss_cold 262 ss_hot 262 ff_cold 230 ff_hot}} -rin
+    "dict naming a corner twice"         {-rin {tt 243 tt 243 ss_cold 262 ss_hot 262 ff_cold 230 ff_hot 230}} -rin
+    "dict with a non-number"             {-rin {tt 243 ss_cold abc ss_hot 262 ff_cold 230 ff_hot 230}} -rin
+    "dict with a zero"                   {-rin {tt 243 ss_cold 262 ss_hot 262 ff_cold 0 ff_hot 230}} -rin
+} {
+    incr index
+    test sizing-4.$index "usage error: $name" \
+        -body [list usage_summary $arguments $option] \
+        -result {2 1 1 1 1}
+}
+
+# Model and table cross-checks
+set models [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/nonexistent"}] \
+    ihp-sg13g2 libs.tech ngspice models]
+testConstraint models [file exists [file join $models cornerCAP.lib]]
+set limits [file join $root signoff ttd.limits.toml]
+testConstraint limits [file exists $limits]
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test sizing-5.1 {cap corners match cornerCAP.lib} -constraints models -body {
+    set text [read_text [file join $models cornerCAP.lib]]
+    set result {}
+    foreach cap {typ wcs bcs} {
+        regexp "\\.LIB cap_$cap\\n\\.param cap_carea = (\[^\\n\]+)" $text -> carea
+        set carea_ff [expr "([string map {E e} $carea]) * 1e15"]
+        lappend result [near $carea_ff \
+            [expr {$sizing::area_ff_um2 * [dict get $sizing::area_scale $cap]}] 1e-9]
+    }
+    return $result
+} -result {1 1 1}
+
+test sizing-5.2 {edge term is the unscaled CJSW of cmim_core} -constraints models -body {
+    set text [read_text [file join $models capacitors_mod.lib]]
+    regexp {\.model cmim_core C \(([^)]*)\)} $text -> model
+    regexp {CJ=(\S+)} $model -> area
+    regexp {CJSW=(\S+)} $model -> edge
+    list $area [near [expr {$edge * 1e15}] $sizing::edge_ff_um 1e-9]
+} -result {cap_carea 1}
+
+test sizing-5.3 {corners match the locked table} -constraints limits -body {
+    set found {}
+    foreach block [lrange [split [string map {"\[\[" \x01} [read_text $limits]] \x01] 1 end] {
+        if {[regexp {^corner\]\]} $block]
+            && [regexp {name = "([^"]+)"} $block -> corner]} {
+            if {![regexp {cap = "([^"]+)"} $block -> cap]} {
+                set cap typ
+            }
+            lappend found $corner $cap
+        }
+    }
+    expr {$found eq $sizing::corners}
+} -result 1
+
+test sizing-5.4 {binding limits match the locked table} -constraints limits -body {
+    set rows {}
+    foreach block [lrange [split [string map {"\[\[" \x01} [read_text $limits]] \x01] 1 end] {
+        if {[regexp {^spec\]\]} $block] && [regexp {name = "([^"]+)"} $block -> name]} {
+            foreach bound {min max} {
+                if {[regexp "\n$bound = (\[0-9.\]+)" $block -> value]} {
+                    dict set rows $name $bound $value
+                }
+            }
+        }
+    }
+    list [expr {[dict get $rows step min] == $sizing::step_min_ps}] \
+        [expr {[dict get $rows step max] == $sizing::step_max_ps}] \
+        [expr {[dict get $rows delay_full min] == $sizing::delay_full_min_ps}] \
+        [expr {[dict get $rows gd_flatness max] == $sizing::flatness_max_pct}]
+} -result {1 1 1 1}
+
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+exit [expr {$failed > 0}]

@@ -75,14 +75,13 @@ proc danlay::caparray_plan {arguments} {
     dict set plan rows $rows
 
     # tile pitch, with room for one gate track a row beside the switch
-    set pitch [expr {max($side + 2.28, 5.0)}]
+    set pitch [expr {$side + 3.28}]
     if {$switch != 0} {
         set tracks_room [expr {$pitch / 2.0 - 0.9}]
         set tracks [expr {int(floor($tracks_room / 0.48))}]
         if {$rows > $tracks} {
             error "caparray: $rows rows of switches need $rows gate tracks a column, but a [format %.2f $side] um unit leaves room for $tracks; raise -cols"
         }
-        set pitch [expr {max($pitch, 4.6)}]
     }
     dict set plan pitch [expr {ceil($pitch * 100.0 - 1e-6) / 100.0}]
     return $plan
@@ -142,6 +141,27 @@ proc danlay::caparray {cell args} {
                 [expr {$x + 0.82}] [expr {$y + $pitch - $top + 0.1}]
         }
     }
+    # stubs toward every side without an active neighbour, so that the
+    # common plate covers the margin of each unit plate alike
+    dict for {place k} $active {
+        lassign [split $place ,] column line
+        set x [expr {($column + 0.5) * $pitch}]
+        set y [expr {($line + 0.5) * $pitch}]
+        foreach {right up} {1 0 -1 0 0 1 0 -1} {
+            if {[dict exists $active [expr {$column + $right}],[expr {$line + $up}]]} continue
+            set near [expr {$top - 0.1}]
+            set far [expr {$plate + 0.1}]
+            if {$right} {
+                set x1 [expr {$x + $right * $near}]
+                set x2 [expr {$x + $right * $far}]
+                danlay::rect m6 [expr {min($x1, $x2)}] [expr {$y - 0.82}] [expr {max($x1, $x2)}] [expr {$y + 0.82}]
+            } else {
+                set y1 [expr {$y + $up * $near}]
+                set y2 [expr {$y + $up * $far}]
+                danlay::rect m6 [expr {$x - 0.82}] [expr {min($y1, $y2)}] [expr {$x + 0.82}] [expr {max($y1, $y2)}]
+            }
+        }
+    }
     set x [expr {($ring + 0.5) * $pitch}]
     set y [expr {($ring + 0.5) * $pitch}]
     danlay::pin $common m6 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] 1
@@ -174,6 +194,19 @@ proc danlay::caparray {cell args} {
                         [expr {$middle_x + 0.31}] [expr {$middle_y + 0.31}]
                 }
             }
+        }
+    }
+
+    # grounded metal5 shield on every tile boundary inside the ring, so that
+    # no unit plate couples to its neighbours or sees the ring edge
+    if {$ring} {
+        for {set column 1} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch}]
+            danlay::rect m5 [expr {$x - 0.1}] [expr {$pitch / 2.0}] [expr {$x + 0.1}] [expr {$height - $pitch / 2.0}]
+        }
+        for {set line 1} {$line < $lines} {incr line} {
+            set y [expr {$line * $pitch}]
+            danlay::rect m5 [expr {$pitch / 2.0}] [expr {$y - 0.1}] [expr {$width - $pitch / 2.0}] [expr {$y + 0.1}]
         }
     }
 

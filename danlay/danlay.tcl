@@ -32,12 +32,12 @@ proc danlay::options {generator spec arguments} {
 proc danlay::check_value {generator name value kind {low ""} {high ""}} {
     switch -- $kind {
         int {
-            if {![string is entier -strict $value]} {
+            if {![regexp {^[-+]?[0-9]+$} $value]} {
                 error "$generator: -$name must be a whole number from $low to $high, got '$value'"
             }
         }
         number {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "$generator: -$name must be a number from $low to $high, got '$value'"
             }
         }
@@ -118,7 +118,12 @@ proc danlay::device {generator device parameters} {
         error "$generator: the kit generator for $device failed: $result"
     }
     if {[llength $messages]} {
-        catch {select cell danlay_scratch; delete}
+        catch {
+            set name [instance list celldef danlay_scratch]
+            select cell danlay_scratch
+            delete
+            cellname delete $name
+        }
         error "$generator: the kit generator for $device printed '[string trim [lindex $messages 0]]'"
     }
     set name [instance list celldef danlay_scratch]

@@ -2,7 +2,7 @@
 
 package require tcltest 2.5
 tcltest::configure -verbose {body error pass skip} {*}$argv
-namespace import tcltest::test tcltest::testConstraint
+namespace import tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root ttd sizing.tcl]
@@ -395,11 +395,10 @@ foreach {name arguments option} {
 }
 
 # Model and table cross-checks
+# a missing model or limits file fails these cases, never skips them
 set models [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/nonexistent"}] \
     ihp-sg13g2 libs.tech ngspice models]
-testConstraint models [file exists [file join $models cornerCAP.lib]]
 set limits [file join $root signoff ttd.limits.toml]
-testConstraint limits [file exists $limits]
 
 proc read_text {path} {
     set channel [open $path]
@@ -408,7 +407,7 @@ proc read_text {path} {
     return $text
 }
 
-test sizing-5.1 {cap corners match cornerCAP.lib} -constraints models -body {
+test sizing-5.1 {cap corners match cornerCAP.lib} -body {
     set text [read_text [file join $models cornerCAP.lib]]
     set result {}
     foreach cap {typ wcs bcs} {
@@ -420,7 +419,7 @@ test sizing-5.1 {cap corners match cornerCAP.lib} -constraints models -body {
     return $result
 } -result {1 1 1}
 
-test sizing-5.2 {edge term is the unscaled CJSW of cmim_core} -constraints models -body {
+test sizing-5.2 {edge term is the unscaled CJSW of cmim_core} -body {
     set text [read_text [file join $models capacitors_mod.lib]]
     regexp {\.model cmim_core C \(([^)]*)\)} $text -> model
     regexp {CJ=(\S+)} $model -> area
@@ -428,7 +427,7 @@ test sizing-5.2 {edge term is the unscaled CJSW of cmim_core} -constraints model
     list $area [near [expr {$edge * 1e15}] $sizing::edge_ff_um 1e-9]
 } -result {cap_carea 1}
 
-test sizing-5.3 {corners match the locked table} -constraints limits -body {
+test sizing-5.3 {corners match the locked table} -body {
     set found {}
     foreach block [lrange [split [string map {"\[\[" \x01} [read_text $limits]] \x01] 1 end] {
         if {[regexp {^corner\]\]} $block]
@@ -442,7 +441,7 @@ test sizing-5.3 {corners match the locked table} -constraints limits -body {
     expr {$found eq $sizing::corners}
 } -result 1
 
-test sizing-5.4 {binding limits match the locked table} -constraints limits -body {
+test sizing-5.4 {binding limits match the locked table} -body {
     set rows {}
     foreach block [lrange [split [string map {"\[\[" \x01} [read_text $limits]] \x01] 1 end] {
         if {[regexp {^spec\]\]} $block] && [regexp {name = "([^"]+)"} $block -> name]} {

@@ -1,0 +1,47 @@
+# Unit test suites
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set suites [list \
+    sizing   [list tclsh tests/sizing.test] \
+    caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
+]
+
+# run each suite and read its tcltest summary
+set passed 0
+set failed 0
+foreach {name command} $suites {
+    puts "tests: running $name"
+    # Magic runs only a .tcl file named on its command line, so the
+    # caparray suite is sourced from standard input instead
+    if {"<<" ni $command} {
+        lappend command </dev/null
+    }
+    set status [catch {exec {*}$command 2>@1} output]
+    set total ""
+    foreach line [split $output \n] {
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} break
+    }
+    if {$total eq ""} {
+        puts $output
+        puts "tests: $name gave no tcltest summary, so it counts as one failure"
+        incr failed
+        continue
+    }
+    # a skipped case is a case that did not run, so it counts as failed
+    incr passed $pass
+    incr failed [expr {$fail + $skip}]
+    if {$status && $fail + $skip == 0} {
+        puts "tests: $name exited with an error although its cases passed"
+        incr failed
+    }
+    foreach line [split $output \n] {
+        if {[string match "==== *FAILED*" $line] || [string match "*Test file error*" $line]} {
+            puts "  $line"
+        }
+    }
+    puts "tests: $name: $pass passed, [expr {$fail + $skip}] failed"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,301 @@
+# caparray generator tests
+
+package require tcltest 2.5
+tcltest::configure -verbose {body error pass}
+namespace import tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build tests caparray]
+set serial 0
+
+# List the cells in memory and the .mag files in the working folder
+proc snapshot {} {
+    list [lsort [cellname list allcells]] [lsort [glob -nocomplain -tails -directory $::work *.mag]]
+}
+
+# Call the generator with bad options and return its message, or the fault
+proc refuse {options} {
+    set before [snapshot]
+    set failed [catch {danlay::caparray refused[incr ::serial] {*}$options} message]
+    set after [snapshot]
+    if {!$failed} {
+        return "no error, a cell was drawn"
+    }
+    if {[string first \n $message] >= 0} {
+        return "message spans several lines: $message"
+    }
+    set written {}
+    foreach old $before new $after {
+        foreach name $new {
+            if {$name ni $old} {
+                lappend written $name
+            }
+        }
+    }
+    if {[llength $written]} {
+        return "wrote [join $written {, }] on error: $message"
+    }
+    return $message
+}
+
+# Draw a cell and check that it was loaded and saved
+proc draw {cell args} {
+    if {[pwd] ne $::work} {
+        error "not in the working folder $::work"
+    }
+    set result [danlay::caparray $cell {*}$args]
+    if {$cell ni [cellname list allcells]} {
+        error "$cell is not in memory"
+    }
+    if {![file exists [file join $::work $cell.mag]]} {
+        error "$cell.mag was not written"
+    }
+    return $result
+}
+
+# Count the gate tracks a column has room for at the planned pitch
+proc tracks {args} {
+    set pitch [dict get [danlay::caparray_plan $args] pitch]
+    expr {int(floor(($pitch / 2.0 - 0.9) / 0.48))}
+}
+
+# Solve 1.5 s^2 + 0.16 s = C for the unit side, rounded to 10 nm
+proc hand_side {unit_ff} {
+    set side [expr {(sqrt(0.16 ** 2 + 4 * 1.5 * $unit_ff) - 0.16) / (2 * 1.5)}]
+    format %.2f $side
+}
+
+# Setup
+# Magic ends with status 0 when a script fails outside a test, so every step
+# that can fail runs inside one.
+puts "caparray: working folder $work"
+
+test setup-1.1 {load the package and empty the working folder} -body {
+    lappend auto_path [file join $root danlay]
+    package require danlay
+    random seed 1
+    file delete -force $work
+    file mkdir $work
+    cd $work
+    list [pwd] [glob -nocomplain *]
+} -result [list $work {}]
+
+# Unit value
+puts "caparray: unit value"
+
+test unit-1.1 {-unit_ff just below the smallest unit} -body {
+    refuse {-unit_ff 6.31}
+} -match glob -result {*-unit_ff * 6.32 to 1351*}
+
+test unit-1.2 {-unit_ff 6.32 draws the 2 um unit} -body {
+    dict get [draw unit_smallest -unit_ff 6.32] side
+} -result 2.0
+
+test unit-1.3 {-unit_ff at the top of the range draws} -body {
+    dict get [draw unit_largest -unit_ff 1351 -dummies 0] side
+} -result 29.96
+
+test unit-1.4 {-unit_ff just above the range} -body {
+    refuse {-unit_ff 1351.01}
+} -match glob -result {*-unit_ff * 6.32 to 1351*}
+
+test unit-1.5 {-unit_ff 1352 fails though a 30 um unit holds 1354.8 fF} -body {
+    refuse {-unit_ff 1352}
+} -match glob -result {*-unit_ff * 6.32 to 1351*}
+
+test unit-1.6 {side for 50 fF against the hand value} -body {
+    set result [draw unit_50 -unit_ff 50 -n 1]
+    list [dict get $result side] [hand_side 50]
+} -result {5.72 5.72}
+
+test unit-1.7 {side for 25 fF against the hand value} -body {
+    set result [draw unit_25 -unit_ff 25 -n 1]
+    list [dict get $result side] [hand_side 25]
+} -result {4.03 4.03}
+
+test unit-1.8 {-unit_ff NaN is not a number} -body {
+    refuse {-unit_ff NaN}
+} -match glob -result {*-unit_ff * 6.32 to 1351*}
+
+# Unit count
+puts "caparray: unit count"
+
+test count-1.1 {-n 0 fails} -body {
+    refuse {-n 0}
+} -match glob -result {*-n * 1 to 64*}
+
+test count-1.2 {-n 1 draws} -body {
+    dict get [draw count_1 -n 1] ports
+} -result {com c0 vss}
+
+test count-1.3 {-n 64 draws} -body {
+    llength [dict get [draw count_64 -unit_ff 6.32 -n 64 -dummies 0] ports]
+} -result 65
+
+test count-1.4 {-n 65 fails} -body {
+    refuse {-n 65}
+} -match glob -result {*-n * 1 to 64*}
+
+# Unit side
+puts "caparray: unit side"
+
+test side-1.1 {-side off the 10 nm grid} -body {
+    refuse {-side 5.725}
+} -match glob -result {*-side *10 nm grid*5.725*}
+
+test side-1.2 {-side 5.73 draws} -body {
+    dict get [draw side_573 -side 5.73] side
+} -result 5.73
+
+test side-1.3 {-side below 2 um} -body {
+    refuse {-side 1.99}
+} -match glob -result {*unit side * 2.0 to 30.0 um*1.99*}
+
+test side-1.4 {-side 2 draws} -body {
+    dict get [draw side_2 -side 2] side
+} -result 2
+
+test side-1.5 {-side 30 draws} -body {
+    dict get [draw side_30 -side 30 -dummies 0] side
+} -result 30
+
+test side-1.6 {-side above 30 um} -body {
+    refuse {-side 30.01}
+} -match glob -result {*-side * to 30*30.01*}
+
+# Switch width
+puts "caparray: switch width"
+
+test switch-1.1 {-switch with fingers below 0.15 um} -body {
+    refuse {-switch 0.29}
+} -match glob -result {*-switch *0.3 um*0.29*}
+
+test switch-1.2 {-switch 0.3 draws} -body {
+    dict get [draw switch_narrowest -switch 0.3] ports
+} -result {com b0 vss}
+
+test switch-1.3 {-switch with a finger off the 5 nm grid} -body {
+    refuse {-switch 0.305}
+} -match glob -result {*-switch*5 nm grid*0.1525*}
+
+test switch-1.4 {-switch 4 draws} -body {
+    dict get [draw switch_4 -switch 4] ports
+} -result {com b0 vss}
+
+test switch-1.5 {-switch 8 draws} -body {
+    dict get [draw switch_8 -switch 8] ports
+} -result {com b0 vss}
+
+test switch-1.6 {-switch above 8 um} -body {
+    refuse {-switch 8.01}
+} -match glob -result {*-switch * 0 to 8*8.01*}
+
+# Gate tracks
+# Each test returns the track count first, so the pattern can match it again
+# in the ports or the message.
+puts "caparray: gate tracks"
+
+test tracks-1.1 {as many rows as tracks under 2 um units draw} -body {
+    set count [tracks -side 2]
+    set ports [dict get [draw tracks_small -side 2 -switch 4 -n $count -cols 1] ports]
+    list $count [expr {[llength $ports] - 2}]
+} -match regexp -result {^([1-9]\d*) \1$}
+
+test tracks-1.2 {one row more than the tracks under 2 um units fails} -body {
+    set count [tracks -side 2]
+    list $count [refuse [list -side 2 -switch 4 -n [expr {$count + 1}] -cols 1]]
+} -match regexp -result {^(\d+) \{.*room for \1\y.*-cols.*\}$}
+
+test tracks-1.3 {as many rows as tracks under 50 fF units draw} -body {
+    set count [tracks -unit_ff 50]
+    set ports [dict get [draw tracks_large -unit_ff 50 -switch 4 -n $count -cols 1] ports]
+    list $count [expr {[llength $ports] - 2}]
+} -match regexp -result {^([1-9]\d*) \1$}
+
+test tracks-1.4 {one row more than the tracks under 50 fF units fails} -body {
+    set count [tracks -unit_ff 50]
+    list $count [refuse [list -unit_ff 50 -switch 4 -n [expr {$count + 1}] -cols 1]]
+} -match regexp -result {^(\d+) \{.*room for \1\y.*-cols.*\}$}
+
+# Option parsing
+puts "caparray: option parsing"
+
+test options-1.1 {unknown option} -body {
+    refuse {-colz 2}
+} -match glob -result {*unknown option '-colz'*-cols*}
+
+test options-1.2 {odd argument count} -body {
+    refuse {-n 4 -cols}
+} -match glob -result {*pairs*-cols*}
+
+test options-1.3 {-n abc} -body {
+    refuse {-n abc}
+} -match glob -result {*-n * 1 to 64*abc*}
+
+test options-1.4 {-unit_ff 5O} -body {
+    refuse {-unit_ff 5O}
+} -match glob -result {*-unit_ff * 6.32 to 1351*5O*}
+
+test options-1.5 {-switch 1e} -body {
+    refuse {-switch 1e}
+} -match glob -result {*-switch * 0 to 8*1e*}
+
+test options-1.6 {-dummies 2} -body {
+    refuse {-dummies 2}
+} -match glob -result {*-dummies * 0 or 1*2*}
+
+test options-1.7 {more columns than units} -body {
+    refuse {-cols 5 -n 4}
+} -match glob -result {*-cols * 1 to -n (4)*5*}
+
+test options-1.8 {-common not a net name} -body {
+    refuse {-common 9bad}
+} -match glob -result {*-common *9bad*}
+
+# Returned dict
+puts "caparray: returned dict"
+
+test result-1.1 {four units in two columns} -body {
+    set result [draw result_4 -n 4 -cols 2]
+    list [lsort [dict keys $result]] [dict get $result cell] [dict get $result ports]
+} -result {{bbox cell pitch ports side} result_4 {com c0 c1 c2 c3 vss}}
+
+# The bounding box is set by the metal5 plates of the corner dummies, which
+# reach 0.6 um past the unit side.
+test result-1.2 {bounding box of four units and their ring} -body {
+    set result [draw result_box -n 4 -cols 2]
+    set pitch [dict get $result pitch]
+    set margin [expr {$pitch / 2.0 - [dict get $result side] / 2.0 - 0.6}]
+    set far [expr {4 * $pitch - $margin}]
+    lmap value [dict get $result bbox] hand [list $margin $margin $far $far] {
+        format %.2f [expr {abs($value - $hand)}]
+    }
+} -result {0.00 0.00 0.00 0.00}
+
+test result-1.3 {ten switched units in five columns} -body {
+    dict get [draw result_10 -switch 4 -n 10 -cols 5] ports
+} -result {com b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vss}
+
+test result-1.4 {no dummies, no vss port} -body {
+    dict get [draw result_bare -dummies 0 -n 2] ports
+} -result {com c0 c1}
+
+test result-1.5 {-common names the common port} -body {
+    lindex [dict get [draw result_in -common in -n 2] ports] 0
+} -result in
+
+# Kit generator messages
+puts "caparray: kit generator messages"
+
+test kit-1.1 {a clamped cap_cmim side is an error} -body {
+    danlay::device caparray cap_cmim {w 1.5 l 1.5 doports 0}
+} -returnCodes error -match glob -result {*printed*}
+
+test kit-1.2 {puts is restored after the kit call} -body {
+    info commands ::danlay::_puts
+} -result {}
+
+# Summary
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+exit [expr {$failed > 0}]

@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := primitives ttd
 
 .DEFAULT_GOAL := signoff
-.PHONY: all gds smoke ttd views test signoff clean
+.PHONY: all gds smoke ttd views test signoff studies clean
 
 all: gds views
 
@@ -30,3 +30,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# switch sizing study of the capacitor bank
+studies:
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	cd build/studies && ngspice -b $(CURDIR)/ttd/studies/switch.sp > switch.out 2>&1
+	grep -E "width =|delay" build/studies/switch.out

@@ -6,15 +6,15 @@ case of the second review of the plan, filed as issue 6 (S1 to S4). Both reviews
 *danlay architecture*, and most cases fall in its sections "Topology at 1.08 V", "Bias",
 "Testbenches", "Monitor" and "Budgets". The TTD cell follows *A Four-Element True-Time-Delay
 Slice-Based Receiver Array for FR3 Upper Mid-Band Wireless*, section III-B, and the TIA of the
-next release follows section III-C of the same paper.
+next release follows section III-C of the same paper. Rows B1 and B2 were found while the
+capacitor bank was drawn.
 
 The status is given as of issue 2, which built the flow skeleton, ``ttd/sizing.tcl``, the
 ``danlay::caparray`` generator, three smoke cells in ``signoff/primitives.toml``, the capacitor
 bank ``ttd_capbank`` in ``signoff/ttd.toml``, ``.ci/run`` and ``doc/timing.rst``. An open row names
 the issue that builds its part. Nothing was simulated for S1 to S4 because none of the parts they
 concern exists yet. For those rows the fix column gives the rule that the part must meet, and the
-last but one column names the case's entry on ``signoff/pending``. When you build a part, update
-its rows here with the test or run that covers them.
+last but one column names the pending row whose reason carries the case until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ its rows here with the test or run that covers them.
      - Own rows at every corner, codes 0 and 10: after a supply ramp and an input-current step,
        VR and ``out`` must settle to their operating-point values, with a bound on the oscillation
        that remains.
-     - Pending row ``ttd:spec:settle/schematic``.
+     - Note on the pending row ``ttd:spec:gain``, until the TTD benches exist.
      - open: not built yet (issue 3)
    * - S2
      - The monitor's internal PTAT core has a zero-current state, and its DC sweep and transients
@@ -160,7 +160,7 @@ its rows here with the test or run that covers them.
      - The monitor gets the TTD's start-up bench, rows and removed-start-up-device fault. From
        all-zero nodes, with both supply ramps and at every corner, ΔVBE must reach its value and
        the ring must run.
-     - Pending note on ``monitor:spec:*/schematic``.
+     - Note on the pending row ``monitor:spec:dvbe_error``.
      - open: not built yet (monitor issue)
    * - S3
      - A TIA with its input at 500 mV leaves M8 about 91 mV at ff and 125 °C, where ``vcm`` is
@@ -169,7 +169,7 @@ its rows here with the test or run that covers them.
      - serious
      - The TIA holds its input at the TTD's ``vcm`` at every corner and absorbs the DC current of
        its own feedback resistor.
-     - Pending note on ``next:tia:cell``.
+     - Note on the pending row ``next:tia:cell``.
      - open: not built yet (next release)
    * - S4
      - The starved ring's current follows the bias resistor, and the corner table pairs ss with
@@ -177,5 +177,21 @@ its rows here with the test or run that covers them.
      - serious
      - The ring frequency must depend mainly on MOS speed. Own margin runs pair ss and ff
        transistors with both resistor corners and use the same decision table.
-     - Pending note on ``stretch:monitor:corner_discrimination``.
+     - Note on the pending row ``stretch:monitor:corner_discrimination``.
      - open: not built yet (monitor issue)
+   * - B1
+     - Neighbouring bottom plates of the bank couple to each other and the end units see the dummy
+       ring, so a closing switch loads its open neighbours and the code steps spread.
+     - serious
+     - A grounded Metal5 shield on every tile boundary and a TopMetal1 cover of equal size over
+       every unit's plate margin (``danlay::caparray``).
+     - Own row ``capbank_match`` (at most 1 % at tt) and the smoke rows ``*_unit_match``.
+     - closed
+   * - B2
+     - A switch with R_sw·C_unit well below R_in·C_unit (about 30 µm) puts about 22 fF on each
+       open plate and pulls the step below 40 fF at the fast corner.
+     - minor
+     - None possible with 50 fF units. The bank uses a 3 µm switch, so R_sw·C_unit is about 14 ps
+       against 12 ps. Its effect on the delay below 50 MHz is under 0.1 %.
+     - ``make studies`` (``ttd/studies/switch.sp``) and ``doc/ttd_capbank.rst``.
+     - open: the sizing rule of issue 2 is not met

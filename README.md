@@ -1,0 +1,106 @@
+# danlay
+
+danlay is a Tcl library of layout primitives for the IHP SG13G2 process and the receiver-baseband
+blocks built from it. The primitives are drawn by Magic Tcl generators. The first blocks are a
+tunable current-mode true-time-delay (TTD) cell, after *A Four-Element True-Time-Delay Slice-Based
+Receiver Array for FR3 Upper Mid-Band Wireless* (section III-B), and a temperature and process
+monitor. This release contains the unit cap_cmim array generator `danlay::caparray`, its smoke
+cells, the TTD capacitor bank `ttd_capbank` and the TTD sizing script.
+
+## Commands
+
+On a machine with the tools below, these two commands do the whole set-up and run:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and view into `build/` and runs `signoff run` on every configuration |
+| `make test` | runs the unit test suites (`tests/all.tcl`) and ends with `N passed, N failed` |
+
+`make all` builds without signing off, `make ttd` redraws only the TTD cells, and `make studies`
+runs the switch sizing study. CI runs `.ci/run`, which installs the Debian packages it uses, runs
+`make all`, the tests and every `signoff run`, and prints `signoff/pending` and `tests/misses`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (version 1.6c here). It runs the kit's KLayout
+DRC deck, extracts each layout with Magic, compares it with its netlist in netgen, and simulates
+the testbenches on the extracted RC netlist at every corner of the specification. Only a last line
+of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, the one list of figures not met yet and parts not built yet.
+
+| configuration | cells | last line now |
+|---|---|---|
+| `signoff/primitives.toml` | `smoke_cap4`, `smoke_cap10sw`, `smoke_cap16` | `SIGNOFF PASS` |
+| `signoff/ttd.toml` | `ttd_capbank` | `SIGNOFF OPEN` (the TTD top cell and its benches are not built yet) |
+
+The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
+the locked specification.
+
+## Tools
+
+| tool | version used |
+|---|---|
+| Magic | 8.3.629 |
+| KLayout | 0.30.8 |
+| ngspice | 45 |
+| Netgen | 1.5.321 |
+| OpenVAF | OpenVAF-reloaded (not used yet) |
+| signoff | 1.6c |
+| Tcl, tcllib | 8.6.16, 2.0 |
+| PDK | ihp-sg13g2 0.3.0 under `$PDK_ROOT` (`/opt/pdk`) |
+
+Every ngspice deck outside signoff needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside it,
+because the machine's default PDK is sky130A. The Makefile and `.ci/run` set both.
+
+## The caparray generator
+
+`danlay::caparray CELL -option value ...` draws N square cap_cmim units in a grid, each drawn by
+the kit's Magic device generator, with a ring of dummy units whose plates are both tied to `vss`.
+It returns a dict with the cell name, bounding box, port names, unit side and tile pitch. Every
+option and every derived value is checked before anything is drawn, and a bad one stops the
+generator with a one-line error. Any line printed by the kit's `gencell` is an error, because the
+kit replaces an illegal size by a legal one and only prints a message.
+
+| option | default | range | meaning |
+|---|---|---|---|
+| `-unit_ff` | 50 | 6.32 to 1351 | unit value, from the model card (1.5 fF/µm² and 0.04 fF/µm) |
+| `-side` | 0 | 2 to 30 µm, 10 nm grid | unit side, overrides `-unit_ff` when not 0 |
+| `-n` | 1 | 1 to 64 | active units |
+| `-cols` | 0 | 1 to `-n` | columns of active units, 0 for the nearest square |
+| `-dummies` | 1 | 0 or 1 | ring of dummy units with a grounded Metal5 shield |
+| `-switch` | 0 | 0 or 0.3 to 8 µm | width of an NMOS switch under each unit, two fingers on a shared drain |
+| `-common` | `com` | net name | name of the common-plate port |
+
+The common plate is the top plate (TopMetal1), because it lies further from the substrate and is
+smaller than the Metal5 bottom plate, so the input node gets the lower parasitic capacitance while
+the bottom plate's parasitic only adds to the off-state residue in series with the unit. The top
+plates are joined by a TopMetal1 mesh, and every unit gets the same TopMetal1 cover over its plate
+margin (a strap to an active neighbour or a stub). A grounded Metal5 line on every tile boundary
+keeps the unit plates from coupling to each other, so every unit sees the same surroundings.
+
+| port | layer | present | function |
+|---|---|---|---|
+| `com` (or `-common`) | TopMetal1 | always | common top plate |
+| `c0` to `c(N−1)` | Metal5 | without switches | unit bottom plates |
+| `b0` to `b(N−1)` | Metal2, bottom edge | with switches | switch gates, high closes the switch |
+| `vss` | Metal5 or Metal1 | with dummies or switches | dummies, shield, switch sources and substrate ties |
+
+## TTD capacitor bank
+
+`ttd_capbank` is ten 50 fF thermometer units (5.72 µm side) in two rows of five, inside the dummy
+ring, each with a 3 µm switch. It is drawn by `ttd/layout.tcl` and its netlist is
+`ttd/ttd_capbank.spice`. The design and its measured steps are in `doc/ttd_capbank.rst`.
+
+| port | direction | function |
+|---|---|---|
+| `in` | inout | TTD input node, common top plate |
+| `b0` to `b9` | input | thermometer code, 0 V or VDD; code k sets `b0` to `b(k−1)` |
+| `vss` | supply | ground |
+
+## Documents
+
+| file | contents |
+|---|---|
+| `doc/ttd_capbank.rst` | the capacitor bank, its switch sizing and its measured steps |
+| `doc/design_review.rst` | the findings of the plan's reviews and what covers each |
+| `doc/timing.rst` | wall times of the build, the tests and each sign-off run on two cores |

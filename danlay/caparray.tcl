@@ -95,6 +95,10 @@ proc danlay::caparray {cell args} {
     set columns [expr {$cols + 2 * $ring}]
     set lines [expr {$rows + 2 * $ring}]
 
+    if {$cell in [cellname list allcells]} {
+        error "caparray: cell $cell exists already, so it would be drawn over"
+    }
+
     # draw the kit devices first, so a failure leaves no cell behind
     set unit [danlay::device caparray cap_cmim [list w $side l $side doports 0]]
     if {$switch != 0} {
@@ -127,6 +131,8 @@ proc danlay::caparray {cell args} {
     }
 
     # common top plates on TopMetal1
+    # The top plate is the common one because it is smaller and further from the substrate
+    # than the Metal5 plate, whose parasitic then only adds to the open residue in series.
     set ports [list $common]
     dict for {place k} $active {
         lassign [split $place ,] column line

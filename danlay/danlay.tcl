@@ -140,3 +140,19 @@ proc danlay::place {cell instance x y} {
     identify $instance
     select clear
 }
+
+# Prepare build folders for a layout script and return the GDS folder
+# The seed is fixed so that the kit generator's cell names, and so the GDS, repeat.
+proc danlay::workspace {root} {
+    random seed 1
+    set output [file join $root build gds]
+    file mkdir $output [file join $root build mag]
+    cd [file join $root build mag]
+    return $output
+}
+
+# Write a drawn cell as GDS
+proc danlay::write_gds {cell output} {
+    load $cell
+    gds write [file join $output $cell.gds]
+}

@@ -3,11 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root danlay]
 package require danlay
-random seed 1
-
-set output [file join $root build gds]
-file mkdir $output [file join $root build mag]
-cd [file join $root build mag]
+set output [danlay::workspace $root]
 
 set cells {
     smoke_cap4    {-unit_ff 50 -n 4 -cols 2}
@@ -19,8 +15,7 @@ set cells {
 foreach {cell options} $cells {
     puts "smoke: drawing $cell"
     set result [danlay::caparray $cell {*}$options]
-    load $cell
-    gds write [file join $output $cell.gds]
+    danlay::write_gds $cell $output
     puts "smoke: $cell [dict get $result bbox] ports [dict get $result ports]"
 }
 quit -noprompt

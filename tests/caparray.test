@@ -252,6 +252,13 @@ test options-1.8 {-common not a net name} -body {
     refuse {-common 9bad}
 } -match glob -result {*-common *9bad*}
 
+test options-1.9 {a cell that exists already is not drawn over} -body {
+    draw existing_1 -n 1
+    set before [snapshot]
+    set failed [catch {danlay::caparray existing_1 -n 2} message]
+    list $failed [expr {[snapshot] eq $before}] $message
+} -match glob -result {1 1 {*existing_1 exists already*}}
+
 # Returned dict
 puts "caparray: returned dict"
 

@@ -3,16 +3,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root danlay]
 package require danlay
-random seed 1
-
-set output [file join $root build gds]
-file mkdir $output [file join $root build mag]
-cd [file join $root build mag]
+set output [danlay::workspace $root]
 
 # capacitor bank: ten thermometer units, switches of 3 um on two fingers
 puts "ttd: drawing ttd_capbank"
 set result [danlay::caparray ttd_capbank -unit_ff 50 -n 10 -cols 5 -switch 3 -common in]
-load ttd_capbank
-gds write [file join $output ttd_capbank.gds]
+danlay::write_gds ttd_capbank $output
 puts "ttd: ttd_capbank [dict get $result bbox] ports [dict get $result ports]"
 quit -noprompt

@@ -19,6 +19,12 @@ The common plate is the top plate on TopMetal1, which has the lower parasitic ca
 substrate. A grounded Metal5 line on every tile boundary shields each bottom plate from its
 neighbours. Without it a closing switch changes the load seen by its open neighbours, and the
 units at the ends of a row see the dummy ring instead of a neighbour, which spreads the steps.
+The top plates are joined by a TopMetal1 mesh, and every unit carries the same TopMetal1 cover
+over its plate margin, a strap toward an active neighbour or a stub toward the ring. The paths from
+the ``in`` label to the units are not of equal length, but a path adds only milliohms in series
+(0.04 Ω to 0.06 Ω a strap in the extracted netlist of the sign-off run named below), while the equal cover makes the wiring
+capacitance of every unit alike, which is what the steps depend on.
+
 Each switch sits under its own unit, and its drain is stacked up to the bottom plate. The gate
 tracks run on Metal2 down each column to the bottom edge.
 

@@ -19,13 +19,6 @@ proc danlay::cmim_side {unit_ff} {
     return [expr {round($side * 100.0) / 100.0}]
 }
 
-# Value of a square cap_cmim unit in fF at the typical corner
-proc danlay::cmim_value {side} {
-    variable cmim_area_ff
-    variable cmim_perimeter_ff
-    return [expr {$cmim_area_ff * $side * $side + 4.0 * $cmim_perimeter_ff * $side}]
-}
-
 # Check options and derived values, and return the layout plan
 proc danlay::caparray_plan {arguments} {
     variable cmim_side_min
@@ -54,10 +47,12 @@ proc danlay::caparray_plan {arguments} {
     dict set plan side $side
 
     # switch finger, two fingers on a shared drain
+    # The gate via must clear the drain stack above the finger, which needs
+    # 0.6 um fingers, more than the kit's 0.15 um.
     if {$switch != 0} {
         set finger [expr {$switch / 2.0}]
-        if {$finger < 0.15} {
-            error "caparray: -switch must be at least 0.3 um, two fingers of at least 0.15 um, got $switch um"
+        if {$finger < 0.6} {
+            error "caparray: -switch must be at least 1.2 um, two fingers of at least 0.6 um, got $switch um"
         }
         danlay::check_grid caparray "the switch finger width (-switch / 2)" $finger 5
         dict set plan finger $finger
@@ -77,6 +72,10 @@ proc danlay::caparray_plan {arguments} {
     # tile pitch, with room for one gate track a row beside the switch
     set pitch [expr {$side + 3.28}]
     if {$switch != 0} {
+        set finger_max [expr {floor(($pitch - 1.645) * 200.0 + 1e-6) / 200.0}]
+        if {$finger > $finger_max} {
+            error "caparray: a [format %.2f $side] um unit leaves room for switch fingers up to $finger_max um, so -switch must be at most [expr {2 * $finger_max}] um, got $switch um"
+        }
         set tracks_room [expr {$pitch / 2.0 - 0.9}]
         set tracks [expr {int(floor($tracks_room / 0.48))}]
         if {$rows > $tracks} {

@@ -5,10 +5,15 @@ lappend auto_path [file join $root danlay]
 package require danlay
 set output [danlay::workspace $root]
 
+# three parameter sets, then the switch limits: the widest switch under the
+# smallest unit, the narrowest switch, and the most gate tracks a column holds
 set cells {
     smoke_cap4    {-unit_ff 50 -n 4 -cols 2}
     smoke_cap10sw {-unit_ff 50 -n 10 -cols 5 -switch 4}
     smoke_cap16   {-unit_ff 25 -n 16 -cols 4}
+    smoke_cap_wide   {-side 2 -n 1 -switch 7.27}
+    smoke_cap_narrow {-unit_ff 50 -n 2 -cols 2 -switch 1.2}
+    smoke_cap_rows   {-side 2 -n 3 -cols 1 -switch 1.2}
 }
 
 # draw each cell and write its GDS

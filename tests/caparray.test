@@ -166,17 +166,17 @@ test side-1.6 {-side above 30 um} -body {
 # Switch width
 puts "caparray: switch width"
 
-test switch-1.1 {-switch with fingers below 0.15 um} -body {
-    refuse {-switch 0.29}
-} -match glob -result {*-switch *0.3 um*0.29*}
+test switch-1.1 {-switch with fingers below 0.6 um} -body {
+    refuse {-switch 1.19}
+} -match glob -result {*-switch *1.2 um*1.19*}
 
-test switch-1.2 {-switch 0.3 draws} -body {
-    dict get [draw switch_narrowest -switch 0.3] ports
+test switch-1.2 {-switch 1.2 draws} -body {
+    dict get [draw switch_narrowest -switch 1.2] ports
 } -result {com b0 vss}
 
 test switch-1.3 {-switch with a finger off the 5 nm grid} -body {
-    refuse {-switch 0.305}
-} -match glob -result {*-switch*5 nm grid*0.1525*}
+    refuse {-switch 1.205}
+} -match glob -result {*-switch*5 nm grid*0.6025*}
 
 test switch-1.4 {-switch 4 draws} -body {
     dict get [draw switch_4 -switch 4] ports
@@ -189,6 +189,15 @@ test switch-1.5 {-switch 8 draws} -body {
 test switch-1.6 {-switch above 8 um} -body {
     refuse {-switch 8.01}
 } -match glob -result {*-switch * 0 to 8*8.01*}
+
+# The 2 um unit leaves a 5.28 um tile, room for fingers up to 5.28 - 1.645 um.
+test switch-1.7 {widest switch under a 2 um unit draws} -body {
+    dict get [draw switch_widest_small -side 2 -switch 7.27] ports
+} -result {com b0 vss}
+
+test switch-1.8 {switch just too wide for a 2 um unit} -body {
+    refuse {-side 2 -switch 7.28}
+} -match glob -result {*3.635 um*-switch must be at most 7.27*7.28*}
 
 # Gate tracks
 # Each test returns the track count first, so the pattern can match it again

@@ -30,7 +30,7 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 
 | configuration | cells | last line now |
 |---|---|---|
-| `signoff/primitives.toml` | `smoke_cap4`, `smoke_cap10sw`, `smoke_cap16` | `SIGNOFF PASS` |
+| `signoff/primitives.toml` | `smoke_cap4`, `smoke_cap10sw`, `smoke_cap16`, and the switch limit cells `smoke_cap_wide`, `smoke_cap_narrow`, `smoke_cap_rows` | `SIGNOFF PASS` |
 | `signoff/ttd.toml` | `ttd_capbank` | `SIGNOFF OPEN` (the TTD top cell and its benches are not built yet) |
 
 The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
@@ -56,7 +56,8 @@ because the machine's default PDK is sky130A. The Makefile and `.ci/run` set bot
 
 `danlay::caparray CELL -option value ...` draws N square cap_cmim units in a grid, each drawn by
 the kit's Magic device generator, with a ring of dummy units whose plates are both tied to `vss`.
-It returns a dict with the cell name, bounding box, port names, unit side and tile pitch. Every
+It returns a dict with the cell name, bounding box, port names, unit side and tile pitch. The
+tile pitch is the unit side plus 3.28 µm. Every
 option and every derived value is checked before anything is drawn, and a bad one stops the
 generator with a one-line error. Any line printed by the kit's `gencell` is an error, because the
 kit replaces an illegal size by a legal one and only prints a message.
@@ -66,9 +67,9 @@ kit replaces an illegal size by a legal one and only prints a message.
 | `-unit_ff` | 50 | 6.32 to 1351 | unit value, from the model card (1.5 fF/µm² and 0.04 fF/µm) |
 | `-side` | 0 | 2 to 30 µm, 10 nm grid | unit side, overrides `-unit_ff` when not 0 |
 | `-n` | 1 | 1 to 64 | active units |
-| `-cols` | 0 | 1 to `-n` | columns of active units, 0 for the nearest square |
+| `-cols` | 0 | 1 to `-n` | columns of active units, 0 for the nearest square; with switches a column holds at most (pitch/2 − 0.9 µm)/0.48 µm rows of gate tracks |
 | `-dummies` | 1 | 0 or 1 | ring of dummy units with a grounded Metal5 shield |
-| `-switch` | 0 | 0 or 0.3 to 8 µm | width of an NMOS switch under each unit, two fingers on a shared drain |
+| `-switch` | 0 | 0, or 1.2 to 8 µm | width of an NMOS switch under each unit, two fingers on a shared drain; a finger may be at most the tile pitch less 1.645 µm |
 | `-common` | `com` | net name | name of the common-plate port |
 
 The common plate is the top plate (TopMetal1), because it lies further from the substrate and is

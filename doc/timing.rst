@@ -1,7 +1,7 @@
 Run times
 =========
 
-The times below were taken on 2026-12-19 at commit 281edd3 with signoff 1.6c, each command
+The times below were taken on 2026-12-19 at commit 361abf3 with signoff 1.6c, each command
 confined to two cores with ``taskset -c 0,1``, starting from ``make clean``.
 
 .. list-table::
@@ -11,20 +11,20 @@ confined to two cores with ``taskset -c 0,1``, starting from ``make clean``.
      - wall time
      - last line
    * - ``make all``
-     - 1.3 s
+     - 1.6 s
      - both layout scripts finished
    * - ``make test``
-     - 1.9 s
-     - ``124 passed, 0 failed``
+     - 2.1 s
+     - ``127 passed, 0 failed``
    * - ``signoff run signoff/primitives.toml``
-     - 17.4 s
+     - 18.0 s
      - ``SIGNOFF PASS``
    * - ``signoff run signoff/ttd.toml``
      - 14.6 s
      - ``SIGNOFF OPEN``
 
-The checks run side by side. The KLayout DRC deck is the longest of them (16 s of the 17.4 s for
-the three smoke cells, 13 s of the 14.6 s for the bank), and the benches take about as long. The TTD run
+The checks run side by side. The KLayout DRC deck is the longest of them (17 s of the 18.0 s for
+the six smoke cells, 13 s of the 14.6 s for the bank), and the benches take about as long. The TTD run
 holds only the capacitor bank so far. The whole-TTD figure of the plan (about 62 simulations, 40 of
 them Monte Carlo, and four faults) must be timed once the TTD cell and its benches exist, and CI
 must stay within 60 minutes on two cores.

@@ -86,6 +86,21 @@ proc danlay::caparray_plan {arguments} {
     return $plan
 }
 
+# Paint a bar from a tile centre toward one side, between two distances from the centre
+proc danlay::caparray_bar {layer x y right up near far half_width} {
+    if {$right} {
+        set x1 [expr {$x + $right * $near}]
+        set x2 [expr {$x + $right * $far}]
+        danlay::rect $layer [expr {min($x1, $x2)}] [expr {$y - $half_width}] \
+            [expr {max($x1, $x2)}] [expr {$y + $half_width}]
+    } else {
+        set y1 [expr {$y + $up * $near}]
+        set y2 [expr {$y + $up * $far}]
+        danlay::rect $layer [expr {$x - $half_width}] [expr {min($y1, $y2)}] \
+            [expr {$x + $half_width}] [expr {max($y1, $y2)}]
+    }
+}
+
 # Draw the array into a new cell and return its bounding box and ports
 proc danlay::caparray {cell args} {
     set plan [danlay::caparray_plan $args]
@@ -133,37 +148,19 @@ proc danlay::caparray {cell args} {
     # The top plate is the common one because it is smaller and further from the substrate
     # than the Metal5 plate, whose parasitic then only adds to the open residue in series.
     set ports [list $common]
-    dict for {place k} $active {
-        lassign [split $place ,] column line
-        set x [expr {($column + 0.5) * $pitch}]
-        set y [expr {($line + 0.5) * $pitch}]
-        if {[dict exists $active [expr {$column + 1}],$line]} {
-            danlay::rect m6 [expr {$x + $top - 0.1}] [expr {$y - 0.82}] \
-                [expr {$x + $pitch - $top + 0.1}] [expr {$y + 0.82}]
-        }
-        if {[dict exists $active $column,[expr {$line + 1}]]} {
-            danlay::rect m6 [expr {$x - 0.82}] [expr {$y + $top - 0.1}] \
-                [expr {$x + 0.82}] [expr {$y + $pitch - $top + 0.1}]
-        }
-    }
-    # stubs toward every side without an active neighbour, so that the
+    set near [expr {$top - 0.1}]
+
+    # straps to active neighbours, stubs toward every other side, so that the
     # common plate covers the margin of each unit plate alike
     dict for {place k} $active {
         lassign [split $place ,] column line
         set x [expr {($column + 0.5) * $pitch}]
         set y [expr {($line + 0.5) * $pitch}]
         foreach {right up} {1 0 -1 0 0 1 0 -1} {
-            if {[dict exists $active [expr {$column + $right}],[expr {$line + $up}]]} continue
-            set near [expr {$top - 0.1}]
-            set far [expr {$plate + 0.1}]
-            if {$right} {
-                set x1 [expr {$x + $right * $near}]
-                set x2 [expr {$x + $right * $far}]
-                danlay::rect m6 [expr {min($x1, $x2)}] [expr {$y - 0.82}] [expr {max($x1, $x2)}] [expr {$y + 0.82}]
-            } else {
-                set y1 [expr {$y + $up * $near}]
-                set y2 [expr {$y + $up * $far}]
-                danlay::rect m6 [expr {$x - 0.82}] [expr {min($y1, $y2)}] [expr {$x + 0.82}] [expr {max($y1, $y2)}]
+            if {![dict exists $active [expr {$column + $right}],[expr {$line + $up}]]} {
+                danlay::caparray_bar m6 $x $y $right $up $near [expr {$plate + 0.1}] 0.82
+            } elseif {$right + $up > 0} {
+                danlay::caparray_bar m6 $x $y $right $up $near [expr {$pitch - $near}] 0.82
             }
         }
     }
@@ -184,17 +181,9 @@ proc danlay::caparray {cell args} {
                     if {$column + $right >= $columns || $line + $up >= $lines} continue
                     set middle_x [expr {$x + $right * $half}]
                     set middle_y [expr {$y + $up * $half}]
-                    if {$right} {
-                        danlay::rect m5 [expr {$x + $plate - 0.1}] [expr {$y - $plate}] \
-                            [expr {$x + $pitch - $plate + 0.1}] [expr {$y + $plate}]
-                        danlay::rect m6 [expr {$x + $top - 0.1}] [expr {$y - 0.82}] \
-                            [expr {$x + $pitch - $top + 0.1}] [expr {$y + 0.82}]
-                    } else {
-                        danlay::rect m5 [expr {$x - $plate}] [expr {$y + $plate - 0.1}] \
-                            [expr {$x + $plate}] [expr {$y + $pitch - $plate + 0.1}]
-                        danlay::rect m6 [expr {$x - 0.82}] [expr {$y + $top - 0.1}] \
-                            [expr {$x + 0.82}] [expr {$y + $pitch - $top + 0.1}]
-                    }
+                    danlay::caparray_bar m5 $x $y $right $up [expr {$plate - 0.1}] \
+                        [expr {$pitch - $plate + 0.1}] $plate
+                    danlay::caparray_bar m6 $x $y $right $up $near [expr {$pitch - $near}] 0.82
                     danlay::rect via5 [expr {$middle_x - 0.31}] [expr {$middle_y - 0.31}] \
                         [expr {$middle_x + 0.31}] [expr {$middle_y + 0.31}]
                 }
@@ -248,7 +237,7 @@ proc danlay::caparray {cell args} {
 proc danlay::caparray_switches {plan device active ring columns lines} {
     dict with plan {}
     set width [expr {$columns * $pitch}]
-    set plate [expr {$side / 2.0 + 0.6}]
+    set finger_top [expr {$finger / 2.0}]
     set rail_high [expr {-($finger / 2.0 + 0.65)}]
     set rail_low [expr {$rail_high - 0.3}]
     set edge 0.66
@@ -260,7 +249,6 @@ proc danlay::caparray_switches {plan device active ring columns lines} {
         set y [expr {($line + 0.5) * $pitch}]
         danlay::place $device sw$k $x $y
         danlay::via_stack $x $y
-        set finger_top [expr {$finger / 2.0}]
 
         # join the gate contacts and take them up to metal2
         set pad_low [expr {$y + $finger_top + 0.115}]

@@ -102,6 +102,10 @@ set tau_max [hand_tau_max]
 puts "running the default case"
 lassign [run] default_status default_out default_errors
 
+# The hand checks below hold R_in and C_0 fixed, so they run with both given
+puts "running the fixed case"
+lassign [run -rin 245 -c0_ff 330] fixed_status fixed_out fixed_errors
+
 # Default run against the hand calculation
 test sizing-1.1 {default run passes quietly} -body {
     list $default_status $default_errors [field $default_out result]
@@ -124,15 +128,15 @@ test sizing-1.4 {tau_max near 730 ps} -body {
 } -result {1 1}
 
 test sizing-1.5 {full-code delay at tt near 203 ps} -body {
-    list [near [field $default_out tt.delay_full_ps] 203] \
-        [near [field $default_out tt.delay_full_ps] [expr {245 * [hand_full $typ 330] / 1000.0}]] \
-        [near [field $default_out tt.delay10_ps] [expr {245 * [hand_full $typ 330] / 1000.0}]]
+    list [near [field $fixed_out tt.delay_full_ps] 203] \
+        [near [field $fixed_out tt.delay_full_ps] [expr {245 * [hand_full $typ 330] / 1000.0}]] \
+        [near [field $fixed_out tt.delay10_ps] [expr {245 * [hand_full $typ 330] / 1000.0}]]
 } -result {1 1 1}
 
 test sizing-1.6 {code 0 carries the off residue of all ten units} -body {
     set on [hand_unit $typ]
     set off [expr {$on * 3.0 / ($on + 3.0)}]
-    near [field $default_out tt.delay00_ps] [expr {245 * (330 + 10 * $off) / 1000.0}]
+    near [field $fixed_out tt.delay00_ps] [expr {245 * (330 + 10 * $off) / 1000.0}]
 } -result 1
 
 test sizing-1.7 {every code step equals R_in*dC} -body {
@@ -140,7 +144,7 @@ test sizing-1.7 {every code step equals R_in*dC} -body {
     set wrong {}
     for {set code 1} {$code <= 10} {incr code} {
         set name [format tt.step%02d_ps $code]
-        if {![near [field $default_out $name] $expected]} {
+        if {![near [field $fixed_out $name] $expected]} {
             lappend wrong $name
         }
     }
@@ -148,16 +152,16 @@ test sizing-1.7 {every code step equals R_in*dC} -body {
 } -result {}
 
 test sizing-1.8 {group-delay change at full code at tt} -body {
-    near [field $default_out tt.gd_change_pct] \
+    near [field $fixed_out tt.gd_change_pct] \
         [expr {100 * [hand_change [expr {245 * [hand_full $typ 330] / 1000.0}]]}]
 } -result 1
 
 test sizing-1.9 {per-corner step and full-code delay} -body {
     set result {}
     foreach {corner scale} [list tt $typ ss_cold $wcs ss_hot $wcs ff_cold $bcs ff_hot $bcs] {
-        lappend result [near [field $default_out $corner.step_ps] \
+        lappend result [near [field $fixed_out $corner.step_ps] \
                 [expr {245 * [hand_step_cap $scale] / 1000.0}]] \
-            [near [field $default_out $corner.delay_full_ps] \
+            [near [field $fixed_out $corner.delay_full_ps] \
                 [expr {245 * [hand_full $scale 330] / 1000.0}]]
     }
     return $result
@@ -168,8 +172,8 @@ test sizing-1.10 {per-corner R_in window} -body {
     foreach {corner scale} [list tt $typ ss_cold $wcs ff_hot $bcs] {
         set low [expr {max(6000.0 / [hand_step_cap $scale], 100000.0 / [hand_full $scale 330])}]
         set high [expr {min(18000.0 / [hand_step_cap $scale], 1000.0 * $tau_max / [hand_full $scale 330])}]
-        lappend result [near [field $default_out $corner.rin_min_ohm] $low] \
-            [near [field $default_out $corner.rin_max_ohm] $high]
+        lappend result [near [field $fixed_out $corner.rin_min_ohm] $low] \
+            [near [field $fixed_out $corner.rin_max_ohm] $high]
     }
     return $result
 } -result {1 1 1 1 1 1}
@@ -179,17 +183,17 @@ test sizing-1.11 {per-corner C_0 window at 245 ohm} -body {
     foreach {corner scale} [list tt $typ ss_hot $wcs ff_cold $bcs] {
         set low [expr {max(0.0, 100000.0 / 245 - 10 * [hand_unit $scale])}]
         set high [expr {1000.0 * $tau_max / 245 - 10 * [hand_unit $scale]}]
-        lappend result [field $default_out $corner.c0_min_ff] \
-            [near [field $default_out $corner.c0_max_ff] $high]
+        lappend result [field $fixed_out $corner.c0_min_ff] \
+            [near [field $fixed_out $corner.c0_max_ff] $high]
     }
     return $result
 } -result {0.00 1 0.00 1 0.00 1}
 
 test sizing-1.12 {common R_in window from the fast and slow corners} -body {
-    list [field $default_out rin_min_corner] \
-        [near [field $default_out rin_min_ohm] [expr {6000.0 / [hand_step_cap $bcs]}]] \
-        [field $default_out rin_max_corner] \
-        [near [field $default_out rin_max_ohm] [expr {18000.0 / [hand_step_cap $wcs]}]]
+    list [field $fixed_out rin_min_corner] \
+        [near [field $fixed_out rin_min_ohm] [expr {6000.0 / [hand_step_cap $bcs]}]] \
+        [field $fixed_out rin_max_corner] \
+        [near [field $fixed_out rin_max_ohm] [expr {18000.0 / [hand_step_cap $wcs]}]]
 } -result {ff_cold 1 ss_cold 1}
 
 test sizing-1.13 {closed-form tau_max gives exactly the flatness limit} -body {
@@ -457,6 +461,222 @@ test sizing-5.4 {binding limits match the locked table} -body {
         [expr {[dict get $rows delay_full min] == $sizing::delay_full_min_ps}] \
         [expr {[dict get $rows gd_flatness max] == $sizing::flatness_max_pct}]
 } -result {1 1 1 1}
+
+# Device model of the input node
+puts "running the device model cases"
+
+proc card_values {text model} {
+    set start [string first ".model $model " $text]
+    set end [string first ".model " $text [expr {$start + 1}]]
+    set block [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+    set values {}
+    foreach {-> name value} [regexp -all -inline {\+?\s([a-z0-9_]+)\s*=\s*('[^']*'|\S+)} $block] {
+        if {[regexp {^'?\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $value -> number]} {
+            dict set values $name $number
+        }
+    }
+    return $values
+}
+
+test sizing-6.1 {gate overlap and fringe of M1 by hand} -body {
+    # Cox_ov = 8.8541878176e-12 * 3.9 / 2.2404e-9 (EPSROXO, TOXOVO) = 15.413 fF/um^2.
+    # WEcv = 80/20 um - 2 WOT + DWQ = 4 + 0.02 - 0.01 = 4.01 um, LOV = 0.029423 um,
+    # so one edge is 20 * 15.413 * 4.01 * 0.029423 = 36.370 fF. CFRW = 2e-16/ng F per um
+    # of finger adds 20 * 1e-17 * 4.01 = 0.802 fF. Together 37.172 fF.
+    set hand [expr {20 * 8.8541878176e-12 * 3.9 / 2.2404e-9 * 4.01e-6 * 2.9423e-8 + 2e-16 * 4.01}]
+    list [near [sizing::overlap_cap_f sg13_lv_nmos tt 80 0.3 20] $hand 1e-6] \
+        [near [field $default_out tt.m1_overlap_ff] 37.172 0.001] \
+        [near [field $default_out tt.m2_overlap_ff] [expr {2 * (21 * 37.172 / 20 + 0.802 * 20 / 21 - 0.802)}] 0.001]
+} -result {1 1 1}
+
+test sizing-6.2 {drain area and perimeter as the kit computes them} -body {
+    # AD and PD printed by ngspice for the three devices (build/sizing/input_tt.sp)
+    set result {}
+    foreach {w ng ad pd} {80 20 1.52e-11 8.76e-05  84 21 1.656e-11 9.628e-05  32 4 6.08e-12 3.352e-05} {
+        lassign [sizing::drain_geometry $w $ng] area perimeter
+        lappend result [near $area $ad 1e-6] [near $perimeter $pd 1e-6]
+    }
+    return $result
+} -result {1 1 1 1 1 1}
+
+test sizing-6.3 {g_m in deep weak inversion is I/(n U_T)} -body {
+    set current 1e-9
+    set spec 1e-3
+    set weak [expr {$current / (1.25 * 0.025865)}]
+    list [near [sizing::ekv_gm $current 1.25 0.025865 $spec] $weak 1e-5] \
+        [expr {[sizing::ekv_gm $current 1.25 0.025865 $spec] < $weak}]
+} -result {1 1}
+
+test sizing-6.4 {g_m in deep strong inversion is sqrt(I I_spec)/(n U_T)} -body {
+    set current 1e-3
+    set spec 1e-9
+    set strong [expr {sqrt($current * $spec) / (1.25 * 0.025865)}]
+    list [near [sizing::ekv_gm $current 1.25 0.025865 $spec] $strong 1e-3] \
+        [expr {[sizing::ekv_gm $current 1.25 0.025865 $spec] < $strong}]
+} -result {1 1}
+
+test sizing-6.5 {charge shares reach their weak and strong inversion limits} -body {
+    list [near [sizing::gate_share 1e-6] 1e-6 1e-4] \
+        [near [sizing::gate_share 1e6] [expr {2.0 / 3}] 1e-4] \
+        [near [expr {[sizing::drain_share 1e-6] / [sizing::gate_share 1e-6]}] [expr {1.0 / 3}] 1e-4] \
+        [near [expr {[sizing::drain_share 1e6] / [sizing::gate_share 1e6]}] 0.4 1e-4] \
+        [near [sizing::source_charge 1e-6] 1e-6 1e-4] \
+        [near [sizing::source_charge 1e6] 1000 1e-3]
+} -result {1 1 1 1 1 1}
+
+test sizing-6.6 {default bias follows the PTAT law with the rppd corner} -body {
+    # I = 214 uA * T/300.15 K / (rsh/260 * (1 + TC1 dT + TC2 dT^2)), TC1 170e-6, TC2 0.4e-6
+    set result {}
+    foreach {corner temp rsh} {tt 27 260 ss_cold -40 286 ss_hot 125 286 ff_cold -40 234 ff_hot 125 234} {
+        set delta [expr {$temp - 27.0}]
+        set hand [expr {214.0 * ($temp + 273.15) / 300.15
+            / ($rsh / 260.0 * (1 + 170e-6 * $delta + 0.4e-6 * $delta ** 2))}]
+        lappend result [near [field $default_out $corner.bias_ua] $hand 1e-4]
+    }
+    return $result
+} -result {1 1 1 1 1}
+
+# ngspice at tt (build/sizing/input_tt.sp): R_in 240.92 ohm, c0_ff 324.12 fF, tune_ps 115.37 ps
+test sizing-6.7 {model at tt within 10 % of ngspice} -body {
+    list [near [field $default_out tt.rin_model_ohm] 240.92 0.10] \
+        [near [field $default_out tt.c0_ff] 324.12 0.10] \
+        [near [field $default_out tt.tune_ps] 115.37 0.10]
+} -result {1 1 1}
+
+test sizing-6.8 {reported C_in and tune follow C_0, C_off and R_in} -body {
+    set c_in [expr {[field $default_out tt.c0_model_ff] + 10 * [field $default_out tt.c_off_ff]}]
+    set tune [expr {10 * [field $default_out tt.rin_ohm] * [field $default_out tt.dc_ff] / 1000.0}]
+    list [field $default_out rin_source] [field $default_out c0_source] \
+        [near [field $default_out tt.c0_ff] $c_in 1e-4] [near [field $default_out tt.tune_ps] $tune 1e-4] \
+        [near [field $default_out tt.rin_ohm] [field $default_out tt.rin_model_ohm] 1e-4]
+} -result {model model 1 1 1}
+
+test sizing-6.9 {options replace the model values} -body {
+    list [field $fixed_out rin_source] [field $fixed_out c0_source] \
+        [field $fixed_out tt.rin_ohm] [near [field $fixed_out tt.c0_ff] \
+            [expr {330 + 10 * [field $fixed_out tt.c_off_ff]}] 1e-4]
+} -result {option option 245 1}
+
+test sizing-6.10 {more bias lowers R_in and raises the inversion level} -body {
+    lassign [run -bias_ua 448] status out
+    list [expr {$status in {0 1}}] [expr {[field $out tt.rin_model_ohm] < [field $default_out tt.rin_model_ohm]}] \
+        [expr {[field $out tt.inversion] > [field $default_out tt.inversion]}] \
+        [field $out ss_hot.bias_ua]
+} -result {1 1 1 448.00}
+
+test sizing-6.11 {bias limits are inclusive} -body {
+    lassign [run -bias_ua 1] low_status
+    lassign [run -bias_ua 1500] high_status
+    # Both are far outside the window, but neither is a usage or internal error
+    list [expr {$low_status in {0 1}}] [expr {$high_status in {0 1}}]
+} -result {1 1}
+
+test sizing-6.12 {device limits are inclusive} -body {
+    lassign [run -m1 {sg13_lv_nmos 3 0.13 20}] narrow_status
+    lassign [run -m2 {sg13_lv_nmos 10 10 1}] wide_status
+    list [expr {$narrow_status in {0 1}}] [expr {$wide_status in {0 1}}]
+} -result {1 1}
+
+test sizing-6.13 {a wider M1 moves C_0 by its own gate and junction} -body {
+    lassign [run -m1 {sg13_lv_nmos 160 0.3 40}] status out
+    list [expr {[field $out tt.c0_model_ff] > [field $default_out tt.c0_model_ff]}] \
+        [near [field $out tt.m1_junction_ff] [expr {2 * [field $default_out tt.m1_junction_ff]}] 0.05] \
+        [field $out m1]
+} -result {1 1 {sg13_lv_nmos 160 0.3 40}}
+
+set index 0
+foreach {name arguments option} {
+    "unknown device type"                {-m1 {sg13_hv_nmos 80 0.3 20}}     -m1
+    "PMOS type for M2"                   {-m2 {sg13_lv_pmos 84 0.3 21}}     -m2
+    "NMOS type for M5"                   {-m5 {sg13_lv_nmos 32 0.5 4}}      -m5
+    "missing size"                       {-m1 {sg13_lv_nmos 80 0.3}}        -m1
+    "size with a unit"                   {-m1 {sg13_lv_nmos 80u 0.3 20}}    -m1
+    "garbled length"                     {-m5 {sg13_lv_pmos 32 0..5 4}}     -m5
+    "fractional fingers"                 {-m2 {sg13_lv_nmos 84 0.3 2.5}}    -m2
+    "zero fingers"                       {-m1 {sg13_lv_nmos 80 0.3 0}}      -m1
+    "fingers just past the limit"        {-m1 {sg13_lv_nmos 1001 0.3 1001}} -m1
+    "length just under the limit"        {-m1 {sg13_lv_nmos 80 0.129 20}}   -m1
+    "length just over the limit"         {-m5 {sg13_lv_pmos 32 10.01 4}}    -m5
+    "finger just under the limit"        {-m2 {sg13_lv_nmos 2.99 0.3 20}}   -m2
+    "finger just over the limit"         {-m5 {sg13_lv_pmos 40.04 0.5 4}}   -m5
+    "unbalanced braces"                  {-m1 "sg13_lv_nmos \{80 0.3 20"}   -m1
+    "-bias_ua just under the limit"      {-bias_ua 0.999}                   -bias_ua
+    "-bias_ua just over the limit"       {-bias_ua 1500.1}                  -bias_ua
+    "-bias_ua abc"                       {-bias_ua abc}                     -bias_ua
+    "-bias_ua dict missing a corner"     {-bias_ua {tt 224 ss_cold 160 ss_hot 265 ff_cold 195}} -bias_ua
+    "-bias_ua dict with a zero"          {-bias_ua {tt 224 ss_cold 160 ss_hot 0 ff_cold 195 ff_hot 324}} -bias_ua
+    "-m1 given twice"                    {-m1 {sg13_lv_nmos 80 0.3 20} -m1 {sg13_lv_nmos 80 0.3 20}} -m1
+    "-m5 without a value"                {-m5}                              -m5
+} {
+    incr index
+    test sizing-7.$index "usage error: $name" \
+        -body [list usage_summary $arguments $option] \
+        -result {2 1 1 1 1}
+}
+
+test sizing-8.1 {card values match sg13g2_moslv_parm.lib} -body {
+    set text [read_text [file join $models sg13g2_moslv_parm.lib]]
+    set wrong {}
+    foreach {device model} {sg13_lv_nmos sg13g2_lv_nmos_psp sg13_lv_pmos sg13g2_lv_pmos_psp} {
+        set values [card_values $text $model]
+        dict for {name value} [dict get $sizing::cards $device] {
+            if {![dict exists $values $name] || ![near [dict get $values $name] $value 1e-9]} {
+                lappend wrong $device.$name
+            }
+        }
+    }
+    return $wrong
+} -result {}
+
+test sizing-8.2 {process factors match cornerMOSlv.lib} -body {
+    set text [read_text [file join $models cornerMOSlv.lib]]
+    set wrong {}
+    dict for {process devices} $sizing::process_factors {
+        regexp ".LIB mos_$process\\n(.*?)\\.ENDL" $text -> block
+        dict for {device factors} $devices {
+            set prefix [string map {sg13_lv_ sg13g2_lv_} $device]
+            dict for {name value} $factors {
+                if {![regexp "\\.param ${prefix}_$name *= *(\[-0-9.eE+\]+)" $block -> found]
+                    || ![near $found $value 1e-9]} {
+                    lappend wrong $process.$device.$name
+                }
+            }
+        }
+    }
+    return $wrong
+} -result {}
+
+test sizing-8.3 {layout terms match the sg13_lv_* subcircuits} -body {
+    set text [read_text [file join $models sg13g2_moslv_mod.lib]]
+    set found {}
+    foreach device {nmos pmos} {
+        regexp ".subckt sg13_lv_$device d g s b\\n\\+(\[^\\n\]*)" $text -> line
+        foreach name {z1 z2 wmin} {
+            regexp "$name=(\\S+)" $line -> value
+            lappend found [near [expr {$value * 1e6}] [set sizing::${name}_um] 1e-9]
+        }
+    }
+    return $found
+} -result {1 1 1 1 1 1}
+
+test sizing-8.4 {corner conditions match the locked table} -body {
+    set found {}
+    foreach block [lrange [split [string map {"\[\[" \x01} [read_text $limits]] \x01] 1 end] {
+        if {[regexp {^corner\]\]} $block] && [regexp {name = "([^"]+)"} $block -> corner]} {
+            regexp {process = "([^"]+)"} $block -> process
+            regexp {temp = (-?[0-9.]+)} $block -> temp
+            regexp {vdd = ([0-9.]+)} $block -> vdd
+            if {![regexp {res = "([^"]+)"} $block -> res]} {
+                set res typ
+            }
+            set expected [dict get $sizing::conditions $corner]
+            lappend found [expr {$process eq [dict get $expected process]
+                && $temp == [dict get $expected temp] && $vdd == [dict get $expected vdd]
+                && $res eq [dict get $expected res]}]
+        }
+    }
+    return $found
+} -result {1 1 1 1 1}
 
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests

@@ -5,6 +5,7 @@ cd $root
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set suites [list \
     sizing   [list tclsh tests/sizing.test] \
+    spur     [list tclsh tests/spur.test] \
     caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
 ]
 

@@ -1,0 +1,13 @@
+Spur case: 35 dB below the carrier at 500 MHz, the top of the band
+
+* output current as the bench reads it
+vout out 0 0
+
+* carrier with harmonics, the same in both runs
+icarrier 0 out sin(0 20u 10meg)
+isecond 0 out sin(0 2u 20meg 0 0 40)
+itenth 0 out sin(0 1u 100meg 0 0 30)
+
+* spur switched by ripple
+.param ripple=0
+ispur 0 out sin(0 {ripple*20u*pwr(10, -35/20)} 500meg 0 0 10)

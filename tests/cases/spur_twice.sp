@@ -1,0 +1,11 @@
+Reader case: the figure is printed twice
+
+vout out 0 0
+icarrier 0 out sin(0 20u 10meg)
+
+.control
+tran 1n 100n
+echo "spur_rejection_db = 41.25"
+echo "spur_rejection_db = 38.5"
+.endc
+.end

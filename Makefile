@@ -31,9 +31,12 @@ signoff: all
 clean:
 	rm -rf build
 
-# switch sizing study of the capacitor bank
+# switch sizing, PMOS finger and input topology studies
 studies:
 	mkdir -p build/studies
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
 	cd build/studies && ngspice -b $(CURDIR)/ttd/studies/switch.sp > switch.out 2>&1
 	grep -E "width =|delay" build/studies/switch.out
+	cd build/studies && ngspice -b $(CURDIR)/ttd/studies/pmos_finger.sp > pmos_finger.out 2>&1
+	grep -E "fingers =" build/studies/pmos_finger.out
+	tclsh ttd/studies/topology.tcl

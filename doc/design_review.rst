@@ -7,14 +7,18 @@ case of the second review of the plan, filed as issue 6 (S1 to S4). Both reviews
 "Testbenches", "Monitor" and "Budgets". The TTD cell follows *A Four-Element True-Time-Delay
 Slice-Based Receiver Array for FR3 Upper Mid-Band Wireless*, section III-B, and the TIA of the
 next release follows section III-C of the same paper. Rows B1 and B2 were found while the
-capacitor bank was drawn.
+capacitor bank was drawn. Rows T1 to T10 come from a review of the change of the TTD input to the
+NMOS-only topology (``doc/ttd_topology.rst``), held before the change was taken. The reviewer read
+the plan, the locked specification and a description of the proposed cell, and worked by hand.
 
-The status is given as of issue 2, which built the flow skeleton, ``ttd/sizing.tcl``, the
-``danlay::caparray`` generator, three smoke cells in ``signoff/primitives.toml``, the capacitor
-bank ``ttd_capbank`` in ``signoff/ttd.toml``, ``.ci/run`` and ``doc/timing.rst``. An open row names
-the issue that builds its part. Nothing was simulated for S1 to S4 because none of the parts they
-concern exists yet. For those rows the fix column gives the rule that the part must meet, and the
-last but one column names the pending row whose reason carries the case until the part exists.
+The status is given as of issue 3, which built the TTD schematic ``ttd/ttd.spice`` with its bias,
+the topology study and every testbench but the Verilog-A comparison, and signed the cell off at
+schematic level in ``signoff/ttd.toml``. Issue 2 built the flow skeleton, ``ttd/sizing.tcl``,
+``danlay::caparray`` and the capacitor bank. An open row names the issue that builds its part. For
+S2 to S4 nothing was simulated because none of the parts they concern exists yet. For those rows
+the fix column gives the rule that the part must meet, and the last but one column names the
+pending row whose reason carries the case until the part exists. Figures quoted as "run 4" come
+from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes issue 3.
 
 .. list-table::
    :header-rows: 1
@@ -32,24 +36,28 @@ last but one column names the pending row whose reason carries the case until th
      - serious
      - The cell exports ``vcm`` and the testbenches hold ``out`` at ``vcm`` through 20 Ω. The
        topology study records V_SD8 and V_DS2 at all five corners.
-     - Topology study table. Own row ``gain_vcm`` at every corner (gain of at least −1 dB with
-       ``out`` at ``vcm`` ± 50 mV).
-     - open: not built yet (issue 3)
+     - Topology study table (m2, m8). Own row ``gain_vcm``, worst −0.62 dB at ff_hot in run 4.
+       ``ttd/studies/headroom.sp`` (``signoff sim signoff/ttd.toml headroom``) prints V_DS less
+       V_DSsat of the signal-path devices with ``out`` at ``vcm`` and ± 50 mV.
+     - closed at schematic level. M2 keeps 49 mV above V_DSsat at ff_hot with ``out`` 50 mV
+       below ``vcm``, less than the plan's 0.1 V. ``gain_vcm`` is a stretch row until the layout
+       exists.
    * - R2
      - The 100 MHz ripple and its products fall on carrier harmonics, which the measurement
        skipped, so the spur figure reads the numerical floor and passes.
      - serious
      - The ripple transient runs with and without the ripple, and the spur is the largest line of
        the difference spectrum relative to the carrier.
-     - Spur tests with a spur at 90 MHz, 100 MHz and 110 MHz, and a no-ripple control that must
-       read low.
-     - open: not built yet (issue 3)
+     - ``tests/spur.test`` (26 cases) runs the ``.control`` block of ``ttd/benches/ripple.sp`` on
+       synthetic decks, with spurs at 90 MHz, 100 MHz and 110 MHz, 6 dB either side of the limit,
+       both orders of size, a no-ripple control and failing inputs.
+     - closed
    * - R3
      - An open capacitor strap leaves a plate with no DC path, and ``out`` shorted to ``vdd``
        meets an ideal source. The simulator stops, and the fault counts as not caught.
      - serious
-     - ``rshunt=1e12`` is set in ``signoff/ttd.toml``. The 20 Ω hold on ``out`` and the pinning of
-       each fault to one row come with the TTD testbenches and layout (issues 3 and 4).
+     - ``rshunt=1e12`` is set in ``signoff/ttd.toml``, and every testbench holds ``out`` through
+       20 Ω. The fault patches come with the TTD layout.
      - ``signoff run signoff/ttd.toml --only faults`` once the layout exists.
      - partly closed
    * - R4
@@ -59,8 +67,10 @@ last but one column names the pending row whose reason carries the case until th
      - The fault stays on ``delay_full``. The topology study simulates M1 ×4 for each candidate
        and uses the delay to select. M1 is drawn by its own generator call. If no candidate drops
        the delay below 100 ps, the fault is a listed miss with its analysis.
-     - Topology study. Fault ``wide_input_device``.
-     - open: not built yet (issue 3)
+     - Topology study: 142 ps to 340 ps with M1 four times wider, for both candidates. Fault
+       ``wide_input_device``.
+     - open: a listed miss. No candidate drops the delay, so the fault cannot fail
+       ``spec:delay_full``. Its pending row carries the analysis.
    * - R5
      - Wide input devices bring C_0 to about 1.6 pF, and the 5 % flatness bound then caps R_in at
        about 325 Ω, inside the 340 Ω window, which leaves no margin for the rail impedance.
@@ -68,17 +78,25 @@ last but one column names the pending row whose reason carries the case until th
      - ``ttd/sizing.tcl`` takes C_0 as an input and adds the flatness bound to the window at every
        corner. C_0 from the chosen widths and the comparison with the ac bench come with the TTD
        schematic (issue 3).
-     - ``tests/sizing.test``. Later the ac bench values ``c0_ff`` and ``tune_ps``.
-     - partly closed
+     - ``tests/sizing.test`` (149 cases). Own rows ``c0_model`` and ``tune_model`` compare the
+       script with the ac bench at tt: 342.4 fF against 327.3 fF and 114.7 ps against 118.6 ps
+       in run 4.
+     - closed at schematic level
    * - R6
      - At ss, −40 °C and 1.08 V the PTAT loop can rest at zero current, and every bench starts
        from an operating point that may land in the on-state.
      - serious
      - A ``startup`` bench runs from all-zero nodes with supply ramps of 10 ns and 100 µs at all
-       five corners. The op bench prints ``iref_ua`` and ``vr_v`` with minimum rows. A fault
-       removes the start-up device.
-     - Own rows ``startup_iref`` and ``startup_time``. Own fault ``no_startup``.
-     - open: not built yet (issue 3)
+       five corners. The op bench prints ``iref_ua`` with a minimum row. The chosen input has no
+       rail, so there is no ``vr_v``. ``tests/faults/ttd_no_startup.patch`` removes the start-up
+       device XM12.
+     - Own rows ``startup_iref`` (worst 9e-5 %), ``startup_time`` (worst 5.9 µs at ss_cold) and
+       ``iref_min`` (worst 4.53 µA at ss_cold) in run 4. With the patch applied to a copy,
+       ``signoff sim signoff/ttd.toml startup --schematic`` reads a 100 % current error at
+       ss_cold and ff_cold and at tt with the 10 ns ramp.
+     - partly closed. The rows are stretch rows, and the fault is not in ``signoff/ttd.toml``,
+       because a row of a cell without layout fails on the clean copy too. Both gate once the
+       layout exists.
    * - R7
      - CI checked files that only other targets build, ran the table tests before signoff, and
        used the machine's default PDK (sky130A).
@@ -92,9 +110,11 @@ last but one column names the pending row whose reason carries the case until th
        60 minutes on a two-core machine.
      - serious
      - The time of ``make all`` and of each ``signoff run`` on two cores is recorded in
-       ``doc/timing.rst``. The whole TTD run is timed once the TTD exists.
+       ``doc/timing.rst``. Benches compute only the points they print, and the ripple window is
+       1 µs and coherent.
      - Timed runs with ``taskset -c 0,1`` in ``doc/timing.rst``.
-     - partly closed
+     - closed for the schematic. The faults and the extracted netlist add to it with the
+       layout.
    * - R9
      - The npn13G2 model has nf = 1.018, so ΔVBE is 2.6 % above (kT/q)·ln N at 27 °C and fails
        a 2 % row. Own pending keys under ``primitives:smoke:`` would collide with a configuration.
@@ -151,8 +171,10 @@ last but one column names the pending row whose reason carries the case until th
      - Own rows at every corner, codes 0 and 10: after a supply ramp and an input-current step,
        VR and ``out`` must settle to their operating-point values, with a bound on the oscillation
        that remains.
-     - Note on the pending row ``ttd:spec:gain``, until the TTD benches exist.
-     - open: not built yet (issue 3)
+     - The chosen topology has no rail VR (``doc/ttd_topology.rst``). The bias loop settles after
+       a supply ramp in the ``startup`` bench, whose ``settle_us`` reads the last exit from a 1 %
+       band, so a loop that keeps ringing fails ``startup_time``.
+     - closed for VR. The input-step case applies to the monitor and the TIA.
    * - S2
      - The monitor's internal PTAT core has a zero-current state, and its DC sweep and transients
        can start from the on-state, so a missing or weak start-up circuit passes.
@@ -195,3 +217,84 @@ last but one column names the pending row whose reason carries the case until th
        against 12 ps. Its effect on the delay below 50 MHz is under 0.1 %.
      - ``make studies`` (``ttd/studies/switch.sp``) and ``doc/ttd_capbank.rst``.
      - open: the sizing rule of issue 2 is not met
+   * - T1
+     - With M1's current set by a source, a four times wider M1 raises g_m1 only as its
+       inversion level falls and adds its capacitance, so ``wide_input_device`` raises the delay
+       and fails ``gain`` rather than ``delay_full``.
+     - serious
+     - None taken. A voltage-set M1 (a slow servo on M7) would give about 85 ps to 105 ps by hand,
+       marginal at tt and failing at ff, and would add a loop. The fault stays a listed miss.
+     - Topology study, last column. Pending row ``ttd:faults:wide_input_device``.
+     - open: listed miss
+   * - T2
+     - ``vcm`` is a 5 kΩ node (M1r is 1/20 of M1). A bench that copies it with a wideband source
+       turns its noise and ripple into output current through 20 Ω.
+     - serious
+     - Every small-signal and ripple bench holds ``out`` at ``vcm`` low-passed to 1 kHz, which
+       stands for the next stage's slow common-mode loop. The next stage must use ``vcm`` as a
+       reference that draws no current.
+     - ``ac``, ``vdd``, ``level``, ``temp`` and ``ripple`` benches. ``ripple_spur`` worst 37.3 dB
+       in run 4.
+     - closed
+   * - T3
+     - With the cascode gates on ``vss``, M7 and M8 keep only about V_DSsat at ss, so their
+       currents follow VDD.
+     - serious
+     - Wide-swing cascode lines ``pc`` and ``nc`` set the drain voltage of every copy equal to its
+       reference's, and M7 and M8 have 40 and 42 fingers to lower V_DSsat.
+     - ``vdd_sensitivity`` worst 1.06 % in run 4. ``headroom`` bench: M7 and M8 from −6 mV
+       (ss_hot) to 132 mV above V_DSsat.
+     - closed at schematic level. M8 sits at V_DSsat at ss_hot, below the plan's 0.1 V margin.
+   * - T4
+     - The copy chain did not give the 214 µA assumed for R_in, and mismatch of the bias may move
+       R_in out of its window.
+     - serious
+     - The NMOS copy is 10:3 and R_in is 247.7 Ω at tt. Q8 is written as eight devices, so that
+       each carries its own mismatch as in the layout. The reference current then spreads by
+       4.9 % (sigma over 40 samples, ``signoff sim signoff/ttd.toml bias_spread --corner tt
+       --samples 40``).
+     - ``rin_typical``. Own row ``rin_spread``: 225.6 Ω to 268.4 Ω over 40 samples in run 4.
+     - closed at schematic level
+   * - T5
+     - The TIA's input at 500 mV leaves ``out`` above ``vcm`` (0.24 V to 0.44 V), where M6 nears
+       its edge at ss and M2 draws extra DC current at ff.
+     - serious
+     - As S3: the TIA holds its input at ``vcm``.
+     - Pending row ``next:tia:cell``.
+     - open: next release
+   * - T6
+     - Ripple on the PMOS gate lines reaches ``out`` through M8 directly, so the spur row is
+       marginal.
+     - minor
+     - A 9.8 pF PMOS capacitor holds ``pc`` to ``vdd``.
+     - ``ripple_spur`` worst 37.3 dB at ss_hot in run 4. An earlier run of the cell without the
+       capacitor gave 26.8 dB there.
+     - closed at schematic level
+   * - T7
+     - A beta multiplier also sets g_m by a resistor, so the drift ratio against the PTAT bias
+       may stay above 0.5.
+     - minor
+     - None. The ratio is a stretch row and is recorded.
+     - ``temp_drift``: 1.23 in run 4.
+     - open: stretch row missed
+   * - T8
+     - A 20:21:1 device set is not a ``ccpair``, so the guard-ring check may find no pair, and a
+       single replica finger at an array edge shifts ``vcm``.
+     - minor
+     - Draw M1, M2 and M1r, and M7, M8, M12 and M7r, with ``mirror`` and dummies, the replica at
+       the centroid, and point the guard-ring check at that instance.
+     - ``make check-guard``, LVS and ``ttd.width_um``/``height_um`` with the layout.
+     - open: issue 4
+   * - T9
+     - Without its start-up device the core may still start from leakage at the hot corners.
+     - minor
+     - The fault must fail somewhere. It does at ss_cold, ff_cold and tt.
+     - ``tests/faults/ttd_no_startup.patch`` with ``signoff sim ... startup --schematic``.
+     - partly closed (see R6)
+   * - T10
+     - Wiring on the extracted layout between ``in`` and the gate lines can bring back a
+       doublet that uses up the flatness margin.
+     - minor
+     - Shield ``pm``, ``pc`` and ``vcm`` from ``in`` in the layout and keep ``pm`` short.
+     - ``gd_flatness`` on the extracted netlist.
+     - open: issue 4 and the TTD layout

@@ -7,6 +7,7 @@ set suites [list \
     sizing   [list tclsh tests/sizing.test] \
     spur     [list tclsh tests/spur.test] \
     caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
+    topology [list tclsh ttd/studies/topology.tcl -test] \
 ]
 
 # run each suite and read its tcltest summary
@@ -21,8 +22,14 @@ foreach {name command} $suites {
     }
     set status [catch {exec {*}$command 2>@1} output]
     set total ""
+    # tcltest summary, or the study driver's own "N checks, N failed"
     foreach line [split $output \n] {
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} break
+        if {[regexp {^(\d+) checks, (\d+) failed$} $line -> total fail]} {
+            set pass [expr {$total - $fail}]
+            set skip 0
+            break
+        }
     }
     if {$total eq ""} {
         puts $output

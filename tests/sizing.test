@@ -102,9 +102,12 @@ set tau_max [hand_tau_max]
 puts "running the default case"
 lassign [run] default_status default_out default_errors
 
-# The hand checks below hold R_in and C_0 fixed, so they run with both given
+# The hand checks below hold R_in, C_0 and C_res fixed, so they run with all three given
 puts "running the fixed case"
-lassign [run -rin 245 -c0_ff 330] fixed_status fixed_out fixed_errors
+lassign [run -rin 245 -c0_ff 330 -cres_ff 3] fixed_status fixed_out fixed_errors
+
+puts "running the case without the pc capacitor"
+lassign [run -pcdec none] bare_status bare_out bare_errors
 
 # Default run against the hand calculation
 test sizing-1.1 {default run passes quietly} -body {
@@ -215,25 +218,25 @@ test sizing-1.15 {-unit_ff moves the solved side} -body {
 # Bounds, just inside and just outside
 test sizing-2.1 {step_min: just above the bound passes} -body {
     set bound [expr {6000.0 / [hand_step_cap $bcs]}]
-    lassign [run -rin [number [expr {$bound * 1.001}]]] status out
+    lassign [run -cres_ff 3 -rin [number [expr {$bound * 1.001}]]] status out
     list $status [outside $out]
 } -result {0 {}}
 
 test sizing-2.2 {step_min: just below the bound fails at the fast corners} -body {
     set bound [expr {6000.0 / [hand_step_cap $bcs]}]
-    lassign [run -rin [number [expr {$bound * 0.999}]]] status out
+    lassign [run -cres_ff 3 -rin [number [expr {$bound * 0.999}]]] status out
     list $status [outside $out]
 } -result {1 {ff_cold step_min ff_hot step_min}}
 
 test sizing-2.3 {step_max: just below the bound passes} -body {
     set bound [expr {18000.0 / [hand_step_cap $wcs]}]
-    lassign [run -rin [number [expr {$bound * 0.999}]]] status out
+    lassign [run -cres_ff 3 -rin [number [expr {$bound * 0.999}]]] status out
     list $status [outside $out]
 } -result {0 {}}
 
 test sizing-2.4 {step_max: just above the bound fails at the slow corners} -body {
     set bound [expr {18000.0 / [hand_step_cap $wcs]}]
-    lassign [run -rin [number [expr {$bound * 1.001}]]] status out
+    lassign [run -cres_ff 3 -rin [number [expr {$bound * 1.001}]]] status out
     list $status [outside $out]
 } -result {1 {ss_cold step_max ss_hot step_max}}
 
@@ -536,11 +539,12 @@ test sizing-6.6 {default bias follows the PTAT law with the rppd corner} -body {
     return $result
 } -result {1 1 1 1 1}
 
-# ngspice at tt (build/sizing/input_tt.sp): R_in 240.92 ohm, c0_ff 324.12 fF, tune_ps 115.37 ps
-test sizing-6.7 {model at tt within 10 % of ngspice} -body {
-    list [near [field $default_out tt.rin_model_ohm] 240.92 0.10] \
-        [near [field $default_out tt.c0_ff] 324.12 0.10] \
-        [near [field $default_out tt.tune_ps] 115.37 0.10]
+# ac testbench of the ttd cell with xcpc at tt (signoff sim signoff/ttd.toml ac --corner tt
+# --schematic --samples 0 --out build/sizing3/sim): rin_ohm 248.84, c0_ff 327.92 fF, tune_ps 119.17 ps
+test sizing-6.7 {model at tt within 10 % of the ac testbench} -body {
+    list [near [field $default_out tt.rin_model_ohm] 248.84 0.10] \
+        [near [field $default_out tt.c0_ff] 327.92 0.10] \
+        [near [field $default_out tt.tune_ps] 119.17 0.10]
 } -result {1 1 1}
 
 test sizing-6.8 {reported C_in and tune follow C_0, C_off and R_in} -body {
@@ -584,6 +588,104 @@ test sizing-6.13 {a wider M1 moves C_0 by its own gate and junction} -body {
         [field $out m1]
 } -result {1 1 {sg13_lv_nmos 160 0.3 40}}
 
+test sizing-6.14 {off switch capacitance by hand} -body {
+    # Drain of w=3u ng=2: AD = 1.5 * 0.38 / 2 * 2 = 0.57 um^2, PD = (1.5 + 0.38) * 2 = 3.76 um,
+    # 3 um of it on the gate. At 0 V, CJORBOT 0.00097636 * 0.57e-12 + CJORSTI 2.5279e-11 * 0.76e-6
+    # + CJORGAT 3e-11 * 3e-6 = 0.6657 fF. One gate edge of WEcv = 1.5 + 0.02 - 0.01 = 1.51 um
+    # per finger: 2 * (15.413 fF/um^2 * 1.51 * 0.029423 + 1e-16 F/um * 1.51) = 1.6716 fF.
+    # ngspice gives cjd 0.681 fF and cgdol 1.520 fF (build/sizing2/op_tt.sp).
+    set hand [expr {0.00097636 * 0.57e-12 + 2.5279e-11 * 0.76e-6 + 3e-11 * 3e-6
+        + 2 * (8.8541878176e-12 * 3.9 / 2.2404e-9 * 1.51e-6 * 2.9423e-8 + 1e-16 * 1.51)}]
+    list [near [sizing::switch_cap_f tt] $hand 1e-6] [near [field $default_out tt.cres_ff] 2.337 0.001] \
+        [near [field $default_out tt.cres_ff] [expr {0.681 + 1.520}] 0.10] \
+        [field $default_out cres_source]
+} -result {1 1 1 model}
+
+test sizing-6.15 {-cres_ff replaces the switch model at every corner} -body {
+    set off [expr {[hand_unit $typ] * 3.0 / ([hand_unit $typ] + 3.0)}]
+    list [field $fixed_out cres_source] [field $fixed_out tt.cres_ff] [field $fixed_out ff_hot.cres_ff] \
+        [near [field $fixed_out tt.c_off_ff] $off 1e-3]
+} -result {option 3.000 3.000 1}
+
+test sizing-6.16 {gate-line capacitance by hand} -body {
+    # C_gd * g_ds7 / g_pc * g_m5 / (g_m5 + g_mb5 + g_ds5 + g_ds7) with the tt operating point
+    # 1.3885 mS, 0.24645 mS, 22.765 uS, 186.39 uS and g_pc 29.022 uS: 10 fF gives 48.36 fF.
+    set hand [expr {10.0 * 186.39 / 29.022 * 1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
+    list [near [expr {[sizing::gate_line_cap_f 10e-15] * 1e15}] $hand 1e-4] \
+        [near $hand 48.36 1e-3] [sizing::gate_line_cap_f 0.0] \
+        [near [field $bare_out tt.m5_gate_line_ff] \
+            [expr {[field $bare_out tt.m5_overlap_ff] * $hand / 10.0}] 1e-3]
+} -result {1 1 0.0 1}
+
+# Run without the capacitor, because with it the term prints as a few hundredths of a fF
+test sizing-6.17 {a wider M5 scales the gate-line term with its gate-drain edge} -body {
+    lassign [run -m5 {sg13_lv_pmos 64 0.5 16} -pcdec none] status out
+    set ratio [expr {[field $out tt.m5_gate_line_ff] / [field $out tt.m5_overlap_ff]}]
+    set bare_ratio [expr {[field $bare_out tt.m5_gate_line_ff] / [field $bare_out tt.m5_overlap_ff]}]
+    list [expr {$status in {0 1}}] [near $ratio $bare_ratio 1e-3] \
+        [expr {[field $out tt.m5_gate_line_ff] > [field $bare_out tt.m5_gate_line_ff]}]
+} -result {1 1 1}
+
+test sizing-6.18 {drain geometry takes a whole-number width} -body {
+    # w=3 ng=2 must give 1.5 um fingers, not the integer quotient 1
+    lassign [sizing::drain_geometry 3 2] area perimeter
+    list [near $area 0.57e-12 1e-9] [near $perimeter 3.76e-6 1e-9]
+} -result {1 1}
+
+test sizing-6.19 {pc capacitor by hand} -body {
+    # w=80u l=10u ng=8: WEcv = 10 - 2 * 0.015 + 0.015 = 9.985 um, LEcv = 10 - 2 * 0.025254
+    # - 0.095922 = 9.85357 um, Cox = 3.9 eps0 / 1.9704 nm, plus two gate edges of LOV 25.254 nm
+    # and CFRW 1e-16 F/um. ss divides both oxide terms by its TOXO factor of 1.04.
+    set cox [expr {8.8541878176e-12 * 3.9 / 1.9704e-9}]
+    set oxide [expr {8 * $cox * 9.985e-6 * (9.85357e-6 + 2 * 2.5254e-8)}]
+    set fringe [expr {2 * 1e-16 * 9.985}]
+    set hand [expr {$oxide + $fringe}]
+    list [near [sizing::pc_cap_f tt {sg13_lv_pmos 80 10 8}] $hand 1e-6] \
+        [near [sizing::pc_cap_f ss {sg13_lv_pmos 80 10 8}] [expr {$oxide / 1.04 + $fringe}] 1e-6] \
+        [near [field $default_out tt.c_pc_pf] [expr {$hand * 1e12}] 1e-3] \
+        [sizing::pc_cap_f tt none] [field $default_out pcdec] [field $bare_out tt.c_pc_pf]
+} -result {1 1 1 0.0 {sg13_lv_pmos 80 10 8} 0.000}
+
+test sizing-6.20 {gate-line term with the capacitor by hand} -body {
+    # 10 fF * g_ds7 * follower * g_pc / (g_pc^2 + (omega C_pc)^2) at 10 MHz with C_pc 10 pF:
+    # omega C_pc = 628.32 uS, so the term falls to 0.10 fF from 48.36 fF.
+    set omega_c [expr {2 * acos(-1.0) * 10e6 * 10e-12 * 1e6}]
+    set follower [expr {1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
+    set hand [expr {10.0 * 186.39 * $follower * 29.022 / (29.022 ** 2 + $omega_c ** 2)}]
+    set options [sizing::parse_options {}]
+    set model [sizing::input_model $options tt]
+    set gate_drain [dict get $model parts m5_overlap]
+    set c_pc [dict get $model c_pc]
+    set term_hand [expr {$gate_drain * 186.39 * $follower * 29.022
+        / (29.022 ** 2 + (2 * acos(-1.0) * 10e6 * $c_pc * 1e6) ** 2)}]
+    list [near [expr {[sizing::gate_line_cap_f 10e-15 10e-12] * 1e15}] $hand 1e-4] \
+        [near $hand 0.1029 1e-3] \
+        [near [dict get $model parts m5_gate_line] $term_hand 1e-4] \
+        [expr {[dict get $model parts m5_gate_line] < 1e-15}]
+} -result {1 1 1 1}
+
+test sizing-6.21 {no capacitor gives the resistive gate-line term} -body {
+    set old [expr {10e-15 * 186.39 / 29.022 * 1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
+    lassign [run -pcdec 0] zero_status zero_out
+    list [near [sizing::gate_line_cap_f 10e-15 0.0] $old 1e-4] \
+        [expr {[sizing::gate_line_cap_f 10e-15 0.0] == [sizing::gate_line_cap_f 10e-15]}] \
+        [field $bare_out pcdec] [field $bare_out tt.m5_gate_line_ff] [field $bare_out tt.c0_ff] \
+        [expr {$zero_out eq $bare_out}]
+} -result {1 1 none 70.16 412.50 1}
+
+test sizing-6.22 {a larger capacitor lowers the gate-line term} -body {
+    set small [sizing::gate_line_cap_f 10e-15 1e-12]
+    set large [sizing::gate_line_cap_f 10e-15 2e-12]
+    list [expr {$large < $small}] [expr {$small < [sizing::gate_line_cap_f 10e-15 0.0]}]
+} -result {1 1}
+
+test sizing-6.23 {pc capacitor limits are inclusive} -body {
+    lassign [run -pcdec {sg13_lv_pmos 0.15 0.13 1}] small_status small_out
+    lassign [run -pcdec {sg13_lv_pmos 10000 10 1000}] large_status large_out
+    list [expr {$small_status in {0 1}}] [expr {$large_status in {0 1}}] [field $small_out pcdec] \
+        [field $large_out pcdec]
+} -result {1 1 {sg13_lv_pmos 0.15 0.13 1} {sg13_lv_pmos 10000 10 1000}}
+
 set index 0
 foreach {name arguments option} {
     "unknown device type"                {-m1 {sg13_hv_nmos 80 0.3 20}}     -m1
@@ -607,6 +709,21 @@ foreach {name arguments option} {
     "-bias_ua dict with a zero"          {-bias_ua {tt 224 ss_cold 160 ss_hot 0 ff_cold 195 ff_hot 324}} -bias_ua
     "-m1 given twice"                    {-m1 {sg13_lv_nmos 80 0.3 20} -m1 {sg13_lv_nmos 80 0.3 20}} -m1
     "-m5 without a value"                {-m5}                              -m5
+    "-pcdec abc"                         {-pcdec abc}                       -pcdec
+    "-pcdec bare nonzero number"         {-pcdec 1}                         -pcdec
+    "-pcdec zero written as 0.0"         {-pcdec 0.0}                       -pcdec
+    "-pcdec NMOS type"                   {-pcdec {sg13_lv_nmos 80 10 8}}    -pcdec
+    "-pcdec missing fingers"             {-pcdec {sg13_lv_pmos 80 10}}      -pcdec
+    "-pcdec size with a unit"            {-pcdec {sg13_lv_pmos 80u 10 8}}   -pcdec
+    "-pcdec unbalanced braces"           {-pcdec "sg13_lv_pmos \{80 10 8"}  -pcdec
+    "-pcdec length just over the limit"  {-pcdec {sg13_lv_pmos 80 10.01 8}} -pcdec
+    "-pcdec length just under the limit" {-pcdec {sg13_lv_pmos 80 0.129 8}} -pcdec
+    "-pcdec finger just over the limit"  {-pcdec {sg13_lv_pmos 80.08 10 8}} -pcdec
+    "-pcdec finger just under the limit" {-pcdec {sg13_lv_pmos 1.192 10 8}} -pcdec
+    "-pcdec fingers just past the limit" {-pcdec {sg13_lv_pmos 10010 10 1001}} -pcdec
+    "-pcdec zero fingers"                {-pcdec {sg13_lv_pmos 80 10 0}}    -pcdec
+    "-pcdec given twice"                 {-pcdec none -pcdec none}          -pcdec
+    "-pcdec without a value"             {-pcdec}                           -pcdec
 } {
     incr index
     test sizing-7.$index "usage error: $name" \
@@ -677,6 +794,60 @@ test sizing-8.4 {corner conditions match the locked table} -body {
     }
     return $found
 } -result {1 1 1 1 1}
+
+# Bounds of the own rows that compare the script with the ac bench
+set config [file join $root signoff ttd.toml]
+
+proc row_bounds {text name} {
+    foreach block [lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end] {
+        if {[regexp {^spec\]\]} $block] && [regexp "\nname = \"$name\"\n" $block]} {
+            if {![regexp {\nmin = ([^\n]*)\n} $block -> low] || ![regexp {\nmax = ([^\n]*)\n} $block -> high]} {
+                error "row $name has no min and max"
+            }
+            foreach value [list $low $high] {
+                if {![sizing::is_number $value]} {
+                    error "row $name has a bound \"$value\" that is not a number"
+                }
+            }
+            return [list $low $high]
+        }
+    }
+    error "no row $name"
+}
+
+test sizing-9.1 {c0_model bounds are tt.c0_ff less and more 10 %} -body {
+    lassign [run] status out
+    set c0 [field $out tt.c0_ff]
+    lassign [row_bounds [read_text $config] c0_model] low high
+    list $status [near $low [expr {0.9 * $c0}] 0.0005] [near $high [expr {1.1 * $c0}] 0.0005]
+} -result {0 1 1}
+
+test sizing-9.2 {tune_model bounds are tt.tune_ps less and more 10 %} -body {
+    lassign [run] status out
+    set tune [field $out tt.tune_ps]
+    lassign [row_bounds [read_text $config] tune_model] low high
+    list $status [near $low [expr {0.9 * $tune}] 0.0005] [near $high [expr {1.1 * $tune}] 0.0005]
+} -result {0 1 1}
+
+test sizing-9.3 {a bound 1 % off is caught} -body {
+    lassign [run] status out
+    set c0 [field $out tt.c0_ff]
+    set text "\[\[spec\]\]\nname = \"c0_model\"\nmin = [expr {0.9 * $c0 * 1.01}]\nmax = [expr {1.1 * $c0}]\n"
+    lassign [row_bounds $text c0_model] low high
+    near $low [expr {0.9 * $c0}] 0.0005
+} -result 0
+
+test sizing-9.4 {a missing row fails} -body {
+    row_bounds "\[\[spec\]\]\nname = \"other\"\nmin = 1\nmax = 2\n" c0_model
+} -returnCodes error -result {no row c0_model}
+
+test sizing-9.5 {a row without max fails} -body {
+    row_bounds "\[\[spec\]\]\nname = \"c0_model\"\nmin = 1\n" c0_model
+} -returnCodes error -result {row c0_model has no min and max}
+
+test sizing-9.6 {a garbled bound fails} -body {
+    row_bounds "\[\[spec\]\]\nname = \"c0_model\"\nmin = 3O8.2\nmax = 376.7\n" c0_model
+} -returnCodes error -result {row c0_model has a bound "3O8.2" that is not a number}
 
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests

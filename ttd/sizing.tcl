@@ -103,11 +103,12 @@ namespace eval sizing {
     variable wmin_um 0.15
 
     # Input devices of ttd.spice, as type, total width and length in um, and fingers
-    variable device_roles {m1 sg13_lv_nmos m2 sg13_lv_nmos m5 sg13_lv_pmos}
+    variable device_roles {m1 sg13_lv_nmos m2 sg13_lv_nmos m5 sg13_lv_pmos pcdec sg13_lv_pmos}
     variable device_defaults {
         m1 {sg13_lv_nmos 80 0.3 20}
         m2 {sg13_lv_nmos 84 0.3 21}
         m5 {sg13_lv_pmos 32 0.5 8}
+        pcdec {sg13_lv_pmos 80 10 8}
     }
 
     # Keep each finger inside the valid range stated in the card header
@@ -125,8 +126,23 @@ namespace eval sizing {
 
     variable bank_units 10
 
-    variable defaults {unit_ff 50 cres_ff 3}
-    variable flags {-rin -unit_ff -c0_ff -cres_ff -side_um -bias_ua -m1 -m2 -m5}
+    # Bank switch of ttd_capbank.spice, as type, total width and length in um, and fingers
+    variable bank_switch {sg13_lv_nmos 3 0.13 2}
+
+    # Small-signal conductances around the M5 cascode, ngspice operating point at tt
+    # (build/sizing2/op_tt.sp, the ttd cell with bits low and out held at vcm)
+    # They are calibrated rather than computed, because M7 sits at the edge of saturation
+    # (V_DS 0.22 V) where the saturated-channel terms of nmos_point do not hold, and the
+    # script has no PMOS channel model. g_pc is g_m + g_ds of the diode M15 plus g_ds of
+    # M16. The same values are used at every corner, because g_ds7 and g_pc both follow
+    # the PTAT bias and only their ratio enters.
+    variable gate_line {gm5 1.3885e-3 gmb5 2.4645e-4 gds5 2.2765e-5 gds7 1.8639e-4 g_pc 2.9022e-5}
+
+    # Frequency at which the ac testbench reads C_0
+    variable bench_mhz 10.0
+
+    variable defaults {unit_ff 50}
+    variable flags {-rin -unit_ff -c0_ff -cres_ff -side_um -bias_ua -m1 -m2 -m5 -pcdec}
 }
 
 # Report usage errors
@@ -166,18 +182,22 @@ proc sizing::allowed {flag} {
             return "-bias_ua takes the M1 bias in uA, from [format %g $low] to [format %g $high], as one\
                     number or as a dict giving every corner of [join [dict keys $corners] {, }]"
         }
-        -m1 - -m2 - -m5 {
+        -m1 - -m2 - -m5 - -pcdec {
             variable device_roles
             variable finger_w_um
             variable length_um
             variable fingers_max
             set role [string range $flag 1 end]
-            return [format "%s takes \"type w l ng\" with type %s, w and l in um, l from %g to %g,\
+            set text [format "%s takes \"type w l ng\" with type %s, w and l in um, l from %g to %g,\
                     ng a whole number from 1 to %d and w/ng from %g to %g" $flag \
                     [dict get $device_roles $role] {*}$length_um $fingers_max {*}$finger_w_um]
+            if {$flag eq "-pcdec"} {
+                append text ", or 0 or none for no capacitor on pc"
+            }
+            return $text
         }
         -cres_ff {
-            return "-cres_ff takes C_res in fF, from 0 to $value_max"
+            return "-cres_ff takes C_res in fF, from 0 to $value_max, in place of the switch model"
         }
         -side_um {
             return [format "-side_um takes the unit side in um, from %.2f to %.2f\
@@ -336,6 +356,13 @@ proc sizing::parse_options {arguments} {
             -m1 - -m2 - -m5 {
                 dict set options [string range $flag 1 end] [parse_device $flag $text]
             }
+            -pcdec {
+                if {$text in {0 none}} {
+                    dict set options pcdec none
+                } else {
+                    dict set options pcdec [parse_device $flag $text]
+                }
+            }
             -side_um {
                 set side [checked_number $flag $text $side_min_um $side_max_um]
                 set steps [expr {$side / $grid_um}]
@@ -399,7 +426,7 @@ proc sizing::drain_geometry {w_um ng} {
     variable z1_um
     variable z2_um
     variable wmin_um
-    set finger [expr {max($w_um / $ng, $wmin_um)}]
+    set finger [expr {max(double($w_um) / $ng, $wmin_um)}]
     # Odd finger counts put a drain at one end, even counts share every drain
     if {$ng % 2} {
         set area [expr {$finger * ($z1_um + ($ng - 1) / 2.0 * $z2_um)}]
@@ -450,6 +477,50 @@ proc sizing::overlap_cap_f {device process w_um l_um ng} {
     # The card gives CFRW as 2e-16/ng (1e-16/ng for PMOS) per um of finger
     set fringe [expr {[card $device $process cfrw] / $ng * [dict get $size we_cv] / 1e-6}]
     expr {$ng * ($overlap + $fringe)}
+}
+
+# Capacitance on the bottom plate of an off bank unit
+# The switch drain sits at 0 V with its gate low, so the drain junction is at zero
+# bias and one gate edge (overlap and fringe) goes to the bit line.
+proc sizing::switch_cap_f {process} {
+    variable bank_switch
+    lassign $bank_switch type w l ng
+    expr {[junction_cap_f $type $process $w $ng 0.0] + [overlap_cap_f $type $process $w $l $ng]}
+}
+
+# Capacitance of the MOS capacitor that holds pc to vdd
+# Source, drain and bulk sit on vdd and V_SG is near 0.9 V, so the channel is
+# inverted and the full Cox area counts, with both gate edges. The script has no
+# PMOS charge model, so the QM and poly-depletion reductions are left out and the
+# value is an upper bound.
+proc sizing::pc_cap_f {process pcdec} {
+    variable eps0
+    if {$pcdec eq "none"} {
+        return 0.0
+    }
+    lassign $pcdec type w l ng
+    set size [geometry $type $process $w $l $ng]
+    set cox [expr {$eps0 * [card $type $process epsroxo] / [card $type $process toxo]}]
+    set channel [expr {$ng * $cox * [dict get $size we_cv] * [dict get $size le_cv]}]
+    expr {$channel + 2.0 * [overlap_cap_f $type $process $w $l $ng]}
+}
+
+# Input capacitance added by the cascode gate line pc
+# The gate-drain capacitance of M5 drives pc, whose admittance is g_pc of the diode
+# M15 and M16 plus j*omega*C_pc of the capacitor, so pc moves by
+# j*omega*C_gd/(g_pc + j*omega*C_pc). The source s7 follows the gate, and the output
+# conductance of M7 turns that motion into a current into in. The testbench reads
+# Im(Y)/omega as capacitance, which is C_gd g_ds7 g_pc/(g_pc^2 + (omega C_pc)^2) times
+# the follower gain. Without C_pc this is C_gd g_ds7/g_pc times the follower gain.
+# Gate capacitance of the other devices on pc is left out. It moves the term by
+# less than 0.01 fF next to the capacitor.
+proc sizing::gate_line_cap_f {gate_drain {c_pc 0.0}} {
+    variable gate_line
+    variable bench_mhz
+    dict with gate_line {}
+    set omega [expr {2.0 * acos(-1.0) * $bench_mhz * 1e6}]
+    set follower [expr {$gm5 / ($gm5 + $gmb5 + $gds5 + $gds7)}]
+    expr {$gate_drain * $gds7 * $follower * $g_pc / ($g_pc ** 2 + ($omega * $c_pc) ** 2)}
 }
 
 # EKV interpolation of g_m from the inversion coefficient
@@ -646,6 +717,8 @@ proc sizing::input_model {options corner} {
         m2_overlap [expr {2.0 * [overlap_cap_f $type2 $process $w2 $l2 $ng2]}] \
         m5_overlap [overlap_cap_f $type5 $process $w5 $l5 $ng5] \
         m5_junction [junction_cap_f $type5 $process $w5 $ng5 [expr {$vdd - $vin}]]]
+    set c_pc [pc_cap_f $process [dict get $options pcdec]]
+    dict set parts m5_gate_line [gate_line_cap_f [dict get $parts m5_overlap] $c_pc]
     set c0 0.0
     dict for {name value} $parts {
         set c0 [expr {$c0 + $value}]
@@ -654,7 +727,7 @@ proc sizing::input_model {options corner} {
     dict create gm [dict get $first gm] gds [dict get $first gds] \
         rin [expr {1.0 / ([dict get $first gm] + [dict get $first gds])}] \
         c0 [expr {$c0 * 1e15}] vin $vin slope [dict get $first slope] \
-        coefficient [dict get $first coefficient] parts $parts
+        coefficient [dict get $first coefficient] c_pc $c_pc parts $parts
 }
 
 # Group delay of the first-order cell
@@ -701,6 +774,7 @@ proc sizing::tightest {sense values} {
 # Size one corner
 proc sizing::corner_window {options side_um corner} {
     variable corners
+    variable conditions
     variable codes
     variable step_min_ps
     variable step_max_ps
@@ -717,13 +791,18 @@ proc sizing::corner_window {options side_um corner} {
         set c0 [dict get $options c0_ff]
     }
     set c_on [unit_cap_ff $side_um $cap]
-    set c_off [off_cap_ff $c_on [dict get $options cres_ff]]
+    if {[dict exists $options cres_ff]} {
+        set c_res [dict get $options cres_ff]
+    } else {
+        set c_res [expr {[switch_cap_f [dict get $conditions $corner process]] * 1e15}]
+    }
+    set c_off [off_cap_ff $c_on $c_res]
     set dc [expr {$c_on - $c_off}]
     set c_full [expr {$c0 + $codes * $c_on}]
     set tau_max [tau_max_ps]
     set full_ps [expr {$rin * $c_full / 1000.0}]
 
-    set row [dict create corner $corner cap $cap rin $rin c0 $c0 model $model \
+    set row [dict create corner $corner cap $cap rin $rin c0 $c0 model $model c_res $c_res \
         c_in [expr {$c0 + $codes * $c_off}] tune_ps [expr {$rin * $codes * $dc / 1000.0}] \
         c_on $c_on c_off $c_off dc $dc c_full $c_full \
         step_ps [expr {$rin * $dc / 1000.0}] \
@@ -830,14 +909,18 @@ proc sizing::main {arguments} {
     foreach cap [dict keys $area_scale] {
         report unit_${cap}_ff [format %.3f [unit_cap_ff $side $cap]]
     }
-    report cres_ff [format %g [dict get $options cres_ff]]
+    report cres_source [expr {[dict exists $options cres_ff] ? "option" : "model"}]
     report rin_source [expr {[dict exists $options rin] ? "option" : "model"}]
     report c0_source [expr {[dict exists $options c0_ff] ? "option" : "model"}]
     report tau_max_ps [format %.2f [tau_max_ps]]
 
     # Model the input node
     puts "-- input node from the device model"
-    foreach device {m1 m2 m5} {
+    foreach device {m1 m2 m5 pcdec} {
+        if {[dict get $options $device] eq "none"} {
+            report $device none
+            continue
+        }
         lassign [dict get $options $device] type w l ng
         report $device [format "%s %g %g %d" $type $w $l $ng]
     }
@@ -851,10 +934,12 @@ proc sizing::main {arguments} {
         report $corner.gm1_ms [format %.4f [expr {[dict get $model gm] * 1e3}]]
         report $corner.gds1_us [format %.2f [expr {[dict get $model gds] * 1e6}]]
         report $corner.rin_model_ohm [format %.2f [dict get $model rin]]
+        report $corner.c_pc_pf [format %.3f [expr {[dict get $model c_pc] * 1e12}]]
         dict for {part value} [dict get $model parts] {
             report $corner.${part}_ff [format %.2f [expr {$value * 1e15}]]
         }
         report $corner.c0_model_ff [format %.2f [dict get $model c0]]
+        report $corner.cres_ff [format %.3f [dict get $row c_res]]
         report $corner.c0_ff [format %.2f [dict get $row c_in]]
         report $corner.tune_ps [format %.3f [dict get $row tune_ps]]
     }

@@ -19,7 +19,11 @@ vvss vss 0 0
 iin 0 in sin(0 20u 10meg)
 
 * hold out at vcm through 20 ohm
-ecopy hold 0 vcm 0 1
+* The next stage's common-mode loop is slow, so out is held at vcm low-passed to 1 kHz
+efollow level 0 vcm 0 1
+rfilter level filtered 1meg
+cfilter filtered 0 159p
+ecopy hold 0 filtered 0 1
 rload out sense 20
 vout sense hold 0
 

@@ -1,0 +1,112 @@
+TTD small-signal delay, steps, gain and input resistance
+
+xdut in out vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vdd vss ttd
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vb6 b6 0 0
+vb7 b7 0 0
+vb8 b8 0 0
+vb9 b9 0 0
+
+* signal current in, output held through 20 ohm
+iin 0 in dc 0 ac 1
+* The next stage's common-mode loop is slow, so out is held at vcm low-passed to 1 kHz
+efollow level 0 vcm 0 1
+rfilter level filtered 1meg
+cfilter filtered 0 159p
+ehold hold 0 filtered 0 1
+rhold hold sense 20
+vout sense out 0
+
+.control
+set num_threads=1
+op
+let high = v(vdd)
+set high = "$&high"
+
+* each code at 10 MHz, in thermometer order
+* Plots change with every analysis, so results are carried in shell variables.
+foreach code 0 1 2 3 4 5 6 7 8 9 10
+  if $code > 0
+    let bit = $code - 1
+    set bit = "$&bit"
+    alter vb$bit dc = $high
+  end
+  ac lin 3 9.95meg 10.05meg
+  let h = i(vout)
+  let phase = cph(h)
+  let delay = -(phase[2] - phase[0])/(2*pi*0.1e6)*1e12
+  let gain = db(h[1])
+  echo "gain_db = $&gain"
+  set delay$code = "$&delay"
+  if $code > 0
+    let step = delay - $previous
+    echo "step_ps = $&step"
+  end
+  set previous = "$&delay"
+
+  * input resistance and C_0 at code 0, delay at 1 MHz at codes 0 and 10
+  if $code = 0
+    let zin = v(in)
+    let rin = mag(zin[1])
+    let c0 = imag(1/zin[1])/(2*pi*10e6)*1e15
+    echo "rin_ohm = $&rin"
+    echo "c0_ff = $&c0"
+  end
+  if $code = 0 or $code = 10
+    ac lin 3 0.995meg 1.005meg
+    let phase = cph(i(vout))
+    let early = -(phase[2] - phase[0])/(2*pi*0.01e6)*1e12
+    set early$code = "$&early"
+  end
+end
+echo "delay_full_ps = $delay10"
+
+* steps by name for the mismatch rows
+let step = $delay1 - $delay0
+echo "step01_ps = $&step"
+let step = $delay2 - $delay1
+echo "step02_ps = $&step"
+let step = $delay3 - $delay2
+echo "step03_ps = $&step"
+let step = $delay4 - $delay3
+echo "step04_ps = $&step"
+let step = $delay5 - $delay4
+echo "step05_ps = $&step"
+let step = $delay6 - $delay5
+echo "step06_ps = $&step"
+let step = $delay7 - $delay6
+echo "step07_ps = $&step"
+let step = $delay8 - $delay7
+echo "step08_ps = $&step"
+let step = $delay9 - $delay8
+echo "step09_ps = $&step"
+let step = $delay10 - $delay9
+echo "step10_ps = $&step"
+let tune = $early10 - $early0
+echo "tune_ps = $&tune"
+
+* group delay over the band at full code
+set least = $early10
+set most = $early10
+foreach f 2e6 5e6 10e6 20e6 30e6 40e6 50e6
+  let low = 0.995*$f
+  let upper = 1.005*$f
+  ac lin 3 $&low $&upper
+  let phase = cph(i(vout))
+  let gd = -(phase[2] - phase[0])/(2*pi*0.01*$f)*1e12
+  let least = min($least, gd)
+  let most = max($most, gd)
+  set least = "$&least"
+  set most = "$&most"
+end
+let change = ($most - $least)/$early10*100
+echo "gd_change_pct = $&change"
+.endc
+.end

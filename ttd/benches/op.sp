@@ -1,0 +1,42 @@
+TTD operating point: supply and reference currents
+
+xdut in out vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vdd vss ttd
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vb6 b6 0 0
+vb7 b7 0 0
+vb8 b8 0 0
+vb9 b9 0 0
+
+* no signal, output held at vcm through 20 ohm
+iin 0 in 0
+ehold hold 0 vcm 0 1
+rhold hold out 20
+
+.control
+set num_threads=1
+
+* code 0
+op
+let idd = -i(vdd)*1e3
+let iref = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
+echo "idd_ma = $&idd"
+echo "iref_ua = $&iref"
+let high = v(vdd)
+set high = "$&high"
+
+* code 10
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  alter vb$bit dc = $high
+end
+op
+let idd = -i(vdd)*1e3
+echo "idd_ma = $&idd"
+.endc
+.end

@@ -1,0 +1,48 @@
+TTD bias start-up from a cold supply
+
+xdut in out vcm vss vss vss vss vss vss vss vss vss vss vdd vss ttd
+.param ramp=10n
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vss vss 0 0
+
+* no signal, output held at vcm through 20 ohm
+iin 0 in 0
+ehold hold 0 vcm 0 1
+rhold hold out 20
+
+.control
+set num_threads=1
+
+* operating point as the reference
+op
+let final = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
+set final = "$&final"
+
+* start from all-zero nodes, supply ramped in 10 ns and in 100 us
+foreach ramp 10n 100u
+  alterparam ramp = $ramp
+  reset
+  save @n.xdut.xcore.xm9.nsg13_lv_pmos[ids]
+
+  * Gear integration, because trapezoidal steps put a false ripple of about 0.6 uA on iref
+  option method=gear
+  if $ramp = 10n
+    tran 1n 20u 0 10n uic
+  else
+    tran 10n 150u 0 100n uic
+  end
+  let iref = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
+  let last = iref[length(iref) - 1]
+  let error = abs(last/$final - 1)*100
+  echo "iref_ua = $&last"
+  echo "iref_error_pct = $&error"
+
+  * settling: last time iref leaves the 1 % band, after the ramp
+  let outside = abs(iref/$final - 1) gt 0.01
+  let times = time*outside
+  let settle = (vecmax(times) - $ramp)*1e6
+  let settle = max(settle, 0)
+  echo "settle_us = $&settle"
+end
+.endc
+.end

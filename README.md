@@ -5,7 +5,8 @@ blocks built from it. The primitives are drawn by Magic Tcl generators. The firs
 tunable current-mode true-time-delay (TTD) cell, after *A Four-Element True-Time-Delay Slice-Based
 Receiver Array for FR3 Upper Mid-Band Wireless* (section III-B), and a temperature and process
 monitor. This release contains the unit cap_cmim array generator `danlay::caparray`, its smoke
-cells, the TTD capacitor bank `ttd_capbank` and the TTD sizing script.
+cells, the TTD capacitor bank `ttd_capbank`, the TTD sizing script, and the TTD cell as a
+schematic with its bias, testbenches and topology study. The TTD cell has no layout yet.
 
 ## Commands
 
@@ -17,7 +18,7 @@ On a machine with the tools below, these two commands do the whole set-up and ru
 | `make test` | runs the unit test suites (`tests/all.tcl`) and ends with `N passed, N failed` |
 
 `make all` builds without signing off, `make ttd` redraws only the TTD cells, and `make studies`
-runs the switch sizing study. CI runs `.ci/run`, which installs the Debian packages it uses, runs
+runs the switch sizing, PMOS finger and input topology studies. CI runs `.ci/run`, which installs the Debian packages it uses, runs
 `make all`, the tests and every `signoff run`, and prints `signoff/pending` and `tests/misses`.
 
 ## Sign-off
@@ -31,7 +32,7 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | configuration | cells | last line now |
 |---|---|---|
 | `signoff/primitives.toml` | `smoke_cap4`, `smoke_cap10sw`, `smoke_cap16`, and the switch limit cells `smoke_cap_wide`, `smoke_cap_narrow`, `smoke_cap_rows` | `SIGNOFF PASS` |
-| `signoff/ttd.toml` | `ttd_capbank` | `SIGNOFF OPEN` (the TTD top cell and its benches are not built yet) |
+| `signoff/ttd.toml` | `ttd` (schematic only), `ttd_capbank` | `SIGNOFF OPEN` (the TTD has no layout yet, and its faults, Verilog-A model and layout rows are pending) |
 
 The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
 the locked specification.
@@ -98,10 +99,45 @@ ring, each with a 3 µm switch. It is drawn by `ttd/layout.tcl` and its netlist 
 | `b0` to `b9` | input | thermometer code, 0 V or VDD; code k sets `b0` to `b(k−1)` |
 | `vss` | supply | ground |
 
+## TTD cell
+
+`ttd` is the tunable current-mode delay cell of `ttd/ttd.spice`. A diode-connected NMOS on `in`,
+fed by a cascoded PMOS source, sets R_in (247.7 Ω at tt), and the capacitor bank on `in` sets the
+delay. The output device copies the input current to `out`. A PTAT bias on a 1:8 npn13G2 pair
+feeds every current. Why the input is NMOS-only rather than the paper's complementary pair is
+explained in `doc/ttd_topology.rst`.
+
+| port | direction | function |
+|---|---|---|
+| `in` | input | signal current, no DC current |
+| `out` | output | copy of the input current, to be held at `vcm` by the next stage |
+| `vcm` | output | output level for the next stage (a replica of the input level), a reference that must draw no current |
+| `b0` to `b9` | input | thermometer code, 0 V or VDD; code k sets `b0` to `b(k−1)` |
+| `vdd`, `vss` | supply | 1.08 V to 1.32 V, ground |
+
+The testbenches are in `ttd/benches/`. Each holds `out` through 20 Ω at `vcm`, low-passed to
+1 kHz in the small-signal and ripple benches.
+
+| bench | prints |
+|---|---|
+| `ac` | `delay_full_ps`, `step_ps`, `step01_ps` to `step10_ps`, `gd_change_pct`, `gain_db`, `rin_ohm`, `c0_ff`, `tune_ps` |
+| `vdd` | `delay_change_pct` for VDD from 1.08 V to 1.32 V |
+| `op` | `idd_ma` at codes 0 and 10, `iref_ua` |
+| `startup` | `iref_ua`, `iref_error_pct`, `settle_us` for VDD ramps of 10 ns and 100 µs from all-zero nodes |
+| `ripple` | `spur_rejection_db` with a 50 mV, 100 MHz square on VDD |
+| `temp` | `drift_ratio` against a beta-multiplier bias kept in the bench |
+| `level` | `gain_db` with `out` 50 mV below and above `vcm` |
+
+`ttd/studies/headroom.sp` and `ttd/studies/bias_spread.sp` are listed as benches that no row
+reads, so `signoff sim signoff/ttd.toml headroom` prints the V_DS margins of the signal-path
+devices and `signoff sim signoff/ttd.toml bias_spread --samples 40` the bias currents under
+mismatch.
+
 ## Documents
 
 | file | contents |
 |---|---|
 | `doc/ttd_capbank.rst` | the capacitor bank, its switch sizing and its measured steps |
+| `doc/ttd_topology.rst` | the input topology study and the choice of the NMOS-only input |
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |
 | `doc/timing.rst` | wall times of the build, the tests and each sign-off run on two cores |

@@ -254,10 +254,11 @@ Choice
 ------
 
 Candidate A cannot meet the supply row at ss_cold once its bias is built from transistors, and even
-with ideal sources it misses its own design targets. Its rail impedance is 12 Ω to 23 Ω against
-the 10 Ω that the plan requires, the inductive rail shifts C_0 by 60 fF to 280 fF with corner and
-supply, M2 has only 14 mV of headroom at ff_hot, and the regulator loop adds a stability question
-that no bench covers. It also draws up to 1.02 mA against 0.72 mA for B. Candidate B meets every
+with ideal sources it misses its own design targets. Its rail impedance is 11.7 Ω to 23.2 Ω
+against the 10 Ω that the plan requires. Its C_0 moves from 52 fF to 142 fF with corner and supply,
+because the rail's impedance is inductive, where B's stays between 247 fF and 265 fF. M2 has only
+14 mV of headroom at ff_hot, and the regulator loop adds a stability question that no bench
+covers. It also draws up to 1.02 mA against 0.72 mA for B. Candidate B meets every
 row that the study measures, with the supply change at 1.3 % or less, and needs no rail. B is
 therefore the cell's topology.
 

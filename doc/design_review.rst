@@ -9,7 +9,7 @@ Slice-Based Receiver Array for FR3 Upper Mid-Band Wireless*, section III-B, and 
 next release follows section III-C of the same paper. Rows B1 and B2 were found while the
 capacitor bank was drawn. Rows T1 to T10 come from a review of the change of the TTD input to the
 NMOS-only topology (``doc/ttd_topology.rst``), held before the change was taken. The reviewer read
-the plan, the locked specification and a description of the proposed cell, and worked by hand.
+the plan, the locked specification and a description of the proposed cell, and ran no simulation.
 
 The status is given as of issue 3, which built the TTD schematic ``ttd/ttd.spice`` with its bias,
 the topology study and every testbench but the Verilog-A comparison, and signed the cell off at
@@ -222,8 +222,9 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        inversion level falls and adds its capacitance, so ``wide_input_device`` raises the delay
        and fails ``gain`` rather than ``delay_full``.
      - serious
-     - None taken. A voltage-set M1 (a slow servo on M7) would give about 85 ps to 105 ps by hand,
-       marginal at tt and failing at ff, and would add a loop. The fault stays a listed miss.
+     - None taken. With a voltage-set M1 (a slow servo on M7), a fourfold M1 would give an
+       estimated 85 ps to 105 ps, so the fault would fail the row at some corners only, and the
+       servo would add a loop to the cell. The fault stays a listed miss.
      - Topology study, last column. Pending row ``ttd:faults:wide_input_device``.
      - open: listed miss
    * - T2

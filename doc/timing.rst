@@ -1,8 +1,8 @@
 Run times
 =========
 
-The times below were taken on 2026-12-19 at commit 361abf3 with signoff 1.6c, each command
-confined to two cores with ``taskset -c 0,1``, starting from ``make clean``.
+The times below were taken on 2026-12-19 at commit 46d21ae with signoff 1.6c, each command
+confined to two cores with ``taskset -c 0,1``, one after the other, starting from ``make clean``.
 
 .. list-table::
    :header-rows: 1
@@ -14,17 +14,22 @@ confined to two cores with ``taskset -c 0,1``, starting from ``make clean``.
      - 1.6 s
      - both layout scripts finished
    * - ``make test``
-     - 2.1 s
-     - ``127 passed, 0 failed``
+     - 7.4 s
+     - ``252 passed, 0 failed``
    * - ``signoff run signoff/primitives.toml``
-     - 18.0 s
+     - 17.1 s
      - ``SIGNOFF PASS``
    * - ``signoff run signoff/ttd.toml``
-     - 14.6 s
+     - 325.3 s
      - ``SIGNOFF OPEN``
 
-The checks run side by side. The KLayout DRC deck is the longest of them (17 s of the 18.0 s for
-the six smoke cells, 13 s of the 14.6 s for the bank), and the benches take about as long. The TTD run
-holds only the capacitor bank so far. The whole-TTD figure of the plan (about 62 simulations, 40 of
-them Monte Carlo, and four faults) must be timed once the TTD cell and its benches exist, and CI
-must stay within 60 minutes on two cores.
+The TTD run holds the capacitor bank (DRC, LVS and extraction, 18 s for DRC) and the TTD schematic
+with all its benches. Its spec check took 324 s. It runs 76 simulations: the ac, vdd, op, startup,
+ripple and level benches at five corners, the temp bench at tt, the capacitor bank's bench at five
+corners, and the ac bench for 40 mismatch samples at tt. The ripple bench is the longest, 68 s to
+81 s at each corner in this run, against 8 s or less for every other bench. On eight cores the
+same run took 77 s.
+
+The TTD layout will add DRC, LVS and RC extraction of the whole cell, simulation on the extracted
+netlist, and four faults, each pinned to one row. CI must stay within 60 minutes on two cores, and
+the whole of ``.ci/run`` takes about 6 minutes there now.

@@ -119,5 +119,6 @@ extracted RC netlist.
 
 The own rows are each step between 40 fF and 60 fF at every corner (``capbank_step``) and a
 spread of at most 1 % at tt (``capbank_match``). The smallest margin is 2.8 % on the step floor at
-ff_hot. The bank adds about 56 fF to C_0 of the TTD input at code 0, which the sizing script takes
-as part of its ``-c0_ff`` input.
+ff_hot. The extracted bank adds about 56 fF to the TTD input at code 0. The sizing script counts
+the bank at code 0 as ten units in series with their switches' drain capacitance, computed from
+the model card, and does not yet include the bank's wiring.

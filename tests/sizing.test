@@ -481,7 +481,7 @@ proc card_values {text model} {
     return $values
 }
 
-test sizing-6.1 {gate overlap and fringe of M1 by hand} -body {
+test sizing-6.1 {gate overlap and fringe of M1, hand calculation} -body {
     # Cox_ov = 8.8541878176e-12 * 3.9 / 2.2404e-9 (EPSROXO, TOXOVO) = 15.413 fF/um^2.
     # WEcv = 80/20 um - 2 WOT + DWQ = 4 + 0.02 - 0.01 = 4.01 um, LOV = 0.029423 um,
     # so one edge is 20 * 15.413 * 4.01 * 0.029423 = 36.370 fF. CFRW = 2e-16/ng F per um
@@ -588,7 +588,7 @@ test sizing-6.13 {a wider M1 moves C_0 by its own gate and junction} -body {
         [field $out m1]
 } -result {1 1 {sg13_lv_nmos 160 0.3 40}}
 
-test sizing-6.14 {off switch capacitance by hand} -body {
+test sizing-6.14 {off switch capacitance, hand calculation} -body {
     # Drain of w=3u ng=2: AD = 1.5 * 0.38 / 2 * 2 = 0.57 um^2, PD = (1.5 + 0.38) * 2 = 3.76 um,
     # 3 um of it on the gate. At 0 V, CJORBOT 0.00097636 * 0.57e-12 + CJORSTI 2.5279e-11 * 0.76e-6
     # + CJORGAT 3e-11 * 3e-6 = 0.6657 fF. One gate edge of WEcv = 1.5 + 0.02 - 0.01 = 1.51 um
@@ -607,7 +607,7 @@ test sizing-6.15 {-cres_ff replaces the switch model at every corner} -body {
         [near [field $fixed_out tt.c_off_ff] $off 1e-3]
 } -result {option 3.000 3.000 1}
 
-test sizing-6.16 {gate-line capacitance by hand} -body {
+test sizing-6.16 {gate-line capacitance, hand calculation} -body {
     # C_gd * g_ds7 / g_pc * g_m5 / (g_m5 + g_mb5 + g_ds5 + g_ds7) with the tt operating point
     # 1.3885 mS, 0.24645 mS, 22.765 uS, 186.39 uS and g_pc 29.022 uS: 10 fF gives 48.36 fF.
     set hand [expr {10.0 * 186.39 / 29.022 * 1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
@@ -632,7 +632,7 @@ test sizing-6.18 {drain geometry takes a whole-number width} -body {
     list [near $area 0.57e-12 1e-9] [near $perimeter 3.76e-6 1e-9]
 } -result {1 1}
 
-test sizing-6.19 {pc capacitor by hand} -body {
+test sizing-6.19 {pc capacitor, hand calculation} -body {
     # w=80u l=10u ng=8: WEcv = 10 - 2 * 0.015 + 0.015 = 9.985 um, LEcv = 10 - 2 * 0.025254
     # - 0.095922 = 9.85357 um, Cox = 3.9 eps0 / 1.9704 nm, plus two gate edges of LOV 25.254 nm
     # and CFRW 1e-16 F/um. ss divides both oxide terms by its TOXO factor of 1.04.
@@ -646,7 +646,7 @@ test sizing-6.19 {pc capacitor by hand} -body {
         [sizing::pc_cap_f tt none] [field $default_out pcdec] [field $bare_out tt.c_pc_pf]
 } -result {1 1 1 0.0 {sg13_lv_pmos 80 10 8} 0.000}
 
-test sizing-6.20 {gate-line term with the capacitor by hand} -body {
+test sizing-6.20 {gate-line term with the capacitor, hand calculation} -body {
     # 10 fF * g_ds7 * follower * g_pc / (g_pc^2 + (omega C_pc)^2) at 10 MHz with C_pc 10 pF:
     # omega C_pc = 628.32 uS, so the term falls to 0.10 fF from 48.36 fF.
     set omega_c [expr {2 * acos(-1.0) * 10e6 * 10e-12 * 1e6}]

@@ -8,8 +8,9 @@ case of the second review of the plan, filed as issue 6 (S1 to S4). Both reviews
 Slice-Based Receiver Array for FR3 Upper Mid-Band Wireless*, section III-B, and the TIA of the
 next release follows section III-C of the same paper. Rows B1 and B2 were found while the
 capacitor bank was drawn. Rows T1 to T10 come from a review of the change of the TTD input to the
-NMOS-only topology (``doc/ttd_topology.rst``), held before the change was taken. The reviewer read
-the plan, the locked specification and a description of the proposed cell, and ran no simulation.
+NMOS-only topology (``doc/ttd_topology.rst``), held on the proposed cell before it was committed.
+The reviewer read the plan, the locked specification and a description of the proposed cell, and
+ran no simulation.
 
 The status is given as of issue 3, which built the TTD schematic ``ttd/ttd.spice`` with its bias,
 the topology study and every testbench but the Verilog-A comparison, and signed the cell off at

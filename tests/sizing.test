@@ -609,10 +609,10 @@ test sizing-6.15 {-cres_ff replaces the switch model at every corner} -body {
 
 test sizing-6.16 {gate-line capacitance, hand calculation} -body {
     # C_gd * g_ds7 / g_pc * g_m5 / (g_m5 + g_mb5 + g_ds5 + g_ds7) with the tt operating point
-    # 1.3885 mS, 0.24645 mS, 22.765 uS, 186.39 uS and g_pc 29.022 uS: 10 fF gives 48.36 fF.
-    set hand [expr {10.0 * 186.39 / 29.022 * 1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
+    # 1.3832 mS, 0.23927 mS, 27.049 uS, 45.310 uS and g_pc 23.727 uS: 10 fF gives 15.585 fF.
+    set hand [expr {10.0 * 45.310 / 23.727 * 1383.2 / (1383.2 + 239.27 + 27.049 + 45.310)}]
     list [near [expr {[sizing::gate_line_cap_f 10e-15] * 1e15}] $hand 1e-4] \
-        [near $hand 48.36 1e-3] [sizing::gate_line_cap_f 0.0] \
+        [near $hand 15.585 1e-3] [sizing::gate_line_cap_f 0.0] \
         [near [field $bare_out tt.m5_gate_line_ff] \
             [expr {[field $bare_out tt.m5_overlap_ff] * $hand / 10.0}] 1e-3]
 } -result {1 1 0.0 1}
@@ -648,30 +648,30 @@ test sizing-6.19 {pc capacitor, hand calculation} -body {
 
 test sizing-6.20 {gate-line term with the capacitor, hand calculation} -body {
     # 10 fF * g_ds7 * follower * g_pc / (g_pc^2 + (omega C_pc)^2) at 10 MHz with C_pc 10 pF:
-    # omega C_pc = 628.32 uS, so the term falls to 0.10 fF from 48.36 fF.
+    # omega C_pc = 628.32 uS, so the term falls to 0.0222 fF from 15.585 fF.
     set omega_c [expr {2 * acos(-1.0) * 10e6 * 10e-12 * 1e6}]
-    set follower [expr {1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
-    set hand [expr {10.0 * 186.39 * $follower * 29.022 / (29.022 ** 2 + $omega_c ** 2)}]
+    set follower [expr {1383.2 / (1383.2 + 239.27 + 27.049 + 45.310)}]
+    set hand [expr {10.0 * 45.310 * $follower * 23.727 / (23.727 ** 2 + $omega_c ** 2)}]
     set options [sizing::parse_options {}]
     set model [sizing::input_model $options tt]
     set gate_drain [dict get $model parts m5_overlap]
     set c_pc [dict get $model c_pc]
-    set term_hand [expr {$gate_drain * 186.39 * $follower * 29.022
-        / (29.022 ** 2 + (2 * acos(-1.0) * 10e6 * $c_pc * 1e6) ** 2)}]
+    set term_hand [expr {$gate_drain * 45.310 * $follower * 23.727
+        / (23.727 ** 2 + (2 * acos(-1.0) * 10e6 * $c_pc * 1e6) ** 2)}]
     list [near [expr {[sizing::gate_line_cap_f 10e-15 10e-12] * 1e15}] $hand 1e-4] \
-        [near $hand 0.1029 1e-3] \
+        [near $hand 0.022193 1e-3] \
         [near [dict get $model parts m5_gate_line] $term_hand 1e-4] \
         [expr {[dict get $model parts m5_gate_line] < 1e-15}]
 } -result {1 1 1 1}
 
 test sizing-6.21 {no capacitor gives the resistive gate-line term} -body {
-    set old [expr {10e-15 * 186.39 / 29.022 * 1388.5 / (1388.5 + 246.45 + 22.765 + 186.39)}]
+    set old [expr {10e-15 * 45.310 / 23.727 * 1383.2 / (1383.2 + 239.27 + 27.049 + 45.310)}]
     lassign [run -pcdec 0] zero_status zero_out
     list [near [sizing::gate_line_cap_f 10e-15 0.0] $old 1e-4] \
         [expr {[sizing::gate_line_cap_f 10e-15 0.0] == [sizing::gate_line_cap_f 10e-15]}] \
         [field $bare_out pcdec] [field $bare_out tt.m5_gate_line_ff] [field $bare_out tt.c0_ff] \
         [expr {$zero_out eq $bare_out}]
-} -result {1 1 none 70.16 412.50 1}
+} -result {1 1 none 22.61 364.96 1}
 
 test sizing-6.22 {a larger capacitor lowers the gate-line term} -body {
     set small [sizing::gate_line_cap_f 10e-15 1e-12]

@@ -130,13 +130,13 @@ namespace eval sizing {
     variable bank_switch {sg13_lv_nmos 3 0.13 2}
 
     # Small-signal conductances around the M5 cascode, ngspice operating point at tt
-    # (build/sizing2/op_tt.sp, the ttd cell with bits low and out held at vcm)
-    # They are calibrated rather than computed, because M7 sits at the edge of saturation
-    # (V_DS 0.22 V) where the saturated-channel terms of nmos_point do not hold, and the
-    # script has no PMOS channel model. g_pc is g_m + g_ds of the diode M15 plus g_ds of
-    # M16. The same values are used at every corner, because g_ds7 and g_pc both follow
-    # the PTAT bias and only their ratio enters.
-    variable gate_line {gm5 1.3885e-3 gmb5 2.4645e-4 gds5 2.2765e-5 gds7 1.8639e-4 g_pc 2.9022e-5}
+    # (signoff sim signoff/ttd.toml gate_line --corner tt --schematic)
+    # They are calibrated rather than computed, because M7 sits near the edge of saturation
+    # where the saturated-channel terms of nmos_point do not hold, and the script has no
+    # PMOS channel model. g_pc is g_m + g_ds of the diode M15 plus g_ds of M16. The same
+    # values are used at every corner, because g_ds7 and g_pc both follow the PTAT bias
+    # and only their ratio enters.
+    variable gate_line {gm5 1.3832e-3 gmb5 2.3927e-4 gds5 2.7049e-5 gds7 4.5310e-5 g_pc 2.3727e-5}
 
     # Frequency at which the ac testbench reads C_0
     variable bench_mhz 10.0

@@ -128,10 +128,11 @@ The testbenches are in `ttd/benches/`. Each holds `out` through 20 Ω at `vcm`, 
 | `temp` | `drift_ratio` against a beta-multiplier bias kept in the bench |
 | `level` | `gain_db` with `out` 50 mV below and above `vcm` |
 
-`ttd/studies/headroom.sp` and `ttd/studies/bias_spread.sp` are listed as benches that no row
-reads, so `signoff sim signoff/ttd.toml headroom` prints the V_DS margins of the signal-path
-devices and `signoff sim signoff/ttd.toml bias_spread --samples 40` the bias currents under
-mismatch.
+`ttd/studies/headroom.sp`, `ttd/studies/bias_spread.sp` and `ttd/studies/gate_line.sp` are
+listed as benches that no row reads. `signoff sim signoff/ttd.toml headroom` prints the V_DS
+margins of the signal-path devices, `signoff sim signoff/ttd.toml bias_spread --samples 40` the
+bias currents under mismatch, and `signoff sim signoff/ttd.toml gate_line --corner tt` the
+operating-point conductances that `ttd/sizing.tcl` takes for its cascode gate-line term.
 
 ## Documents
 

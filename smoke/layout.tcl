@@ -5,21 +5,22 @@ lappend auto_path [file join $root danlay]
 package require danlay
 set output [danlay::workspace $root]
 
-# three parameter sets, then the switch limits: the widest switch under the
-# smallest unit, the narrowest switch, and the most gate tracks a column holds
+# three parameter sets of each generator, and the caparray switch limits: the
+# widest switch under the smallest unit, the narrowest switch, and the most
+# gate tracks a column holds
 set cells {
-    smoke_cap4    {-unit_ff 50 -n 4 -cols 2}
-    smoke_cap10sw {-unit_ff 50 -n 10 -cols 5 -switch 4}
-    smoke_cap16   {-unit_ff 25 -n 16 -cols 4}
-    smoke_cap_wide   {-side 2 -n 1 -switch 7.27}
-    smoke_cap_narrow {-unit_ff 50 -n 2 -cols 2 -switch 1.2}
-    smoke_cap_rows   {-side 2 -n 3 -cols 1 -switch 1.2}
+    smoke_cap4       caparray {-unit_ff 50 -n 4 -cols 2}
+    smoke_cap10sw    caparray {-unit_ff 50 -n 10 -cols 5 -switch 4}
+    smoke_cap16      caparray {-unit_ff 25 -n 16 -cols 4}
+    smoke_cap_wide   caparray {-side 2 -n 1 -switch 7.27}
+    smoke_cap_narrow caparray {-unit_ff 50 -n 2 -cols 2 -switch 1.2}
+    smoke_cap_rows   caparray {-side 2 -n 3 -cols 1 -switch 1.2}
 }
 
 # draw each cell and write its GDS
-foreach {cell options} $cells {
+foreach {cell generator options} $cells {
     puts "smoke: drawing $cell"
-    set result [danlay::caparray $cell {*}$options]
+    set result [danlay::$generator $cell {*}$options]
     danlay::write_gds $cell $output
     puts "smoke: $cell [dict get $result bbox] ports [dict get $result ports]"
 }

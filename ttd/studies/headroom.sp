@@ -36,22 +36,22 @@ set xm12 = 1e3
 foreach shift 0 -0.05 0.05
   alter vshift dc = $shift
   op
-  let margin = abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+  let margin = abs(@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss])
   let least = min($xm1, margin)
   set xm1 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xm2.nsg13_lv_nmos[vdss])
+  let margin = abs(@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss])
   let least = min($xm2, margin)
   set xm2 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[vdss])
   let least = min($xm5, margin)
   set xm5 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm6.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xcore.xcasc.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcasc.xm6.nsg13_lv_pmos[vdss])
   let least = min($xm6, margin)
   set xm6 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm7.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xcore.xsrc.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrc.xm7.nsg13_lv_pmos[vdss])
   let least = min($xm7, margin)
   set xm7 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm8.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xcore.xsrc.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrc.xm8.nsg13_lv_pmos[vdss])
   let least = min($xm8, margin)
   set xm8 = "$&least"
   let margin = abs(@n.xdut.xcore.xm11.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xm11.nsg13_lv_nmos[vdss])

@@ -15,6 +15,9 @@ set cells {
     smoke_cap_wide   caparray {-side 2 -n 1 -switch 7.27}
     smoke_cap_narrow caparray {-unit_ff 50 -n 2 -cols 2 -switch 1.2}
     smoke_cap_rows   caparray {-side 2 -n 3 -cols 1 -switch 1.2}
+    smoke_npn8       npnarray {-ratio 8}
+    smoke_npn2       npnarray {-ratio 2 -dummies 0 -ring 0}
+    smoke_npn24      npnarray {-ratio 24 -ring 0}
 }
 
 # draw each cell and write its GDS

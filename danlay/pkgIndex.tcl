@@ -1,5 +1,6 @@
 package ifneeded danlay 0.1 [list apply {dir {
     source [file join $dir danlay.tcl]
     source [file join $dir caparray.tcl]
+    source [file join $dir guardring.tcl]
     package provide danlay 0.1
 }} $dir]

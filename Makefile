@@ -6,8 +6,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := primitives ttd
 
+# instances that must sit in a guard ring, as CELL:INSTANCE (the TTD cells come from make ttd)
+GUARD_PAIRS ?= ttd_pair_in:pair ttd_pair_src:pair
+GUARD_DIR ?= build/mag
+GUARD_GAP ?= 2
+
 .DEFAULT_GOAL := signoff
-.PHONY: all gds smoke ttd views test signoff studies clean
+.PHONY: all gds smoke ttd views test signoff studies clean check-guard
 
 all: gds views
 
@@ -24,6 +29,24 @@ views:
 
 test:
 	tclsh tests/all.tcl
+
+# An empty list fails, so that a lost variable cannot pass for a proof.
+check-guard:
+	@test -n "$(strip $(GUARD_PAIRS))" || { echo "check-guard: GUARD_PAIRS names no CELL:INSTANCE"; exit 2; }
+	@mkdir -p build
+	@status=0; \
+	for pair in $(GUARD_PAIRS); do \
+	    cell=$${pair%%:*}; instance=$${pair#*:}; \
+	    if [ "$$cell" = "$$pair" ] || [ -z "$$cell" ] || [ -z "$$instance" ]; then \
+	        echo "check-guard: '$$pair' is not CELL:INSTANCE"; status=2; continue; \
+	    fi; \
+	    echo "check-guard: $$instance in $$cell"; \
+	    $(MAGIC) checks/guard_ring.tcl $$cell $$instance -gap $(GUARD_GAP) -dir $(GUARD_DIR) \
+	        </dev/null >build/check-guard.log 2>&1; code=$$?; \
+	    grep -E '^(guard ring|ring check)' build/check-guard.log || cat build/check-guard.log; \
+	    [ $$code -eq 0 ] || [ $$status -eq 2 ] || status=$$code; \
+	done; \
+	exit $$status
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

@@ -5,13 +5,13 @@ namespace eval danlay {
     variable ring_cut 0.16
     variable ring_cut_space 0.18
     variable ring_cut_enclosure 0.07
-    # via1 rows: Magic's via1 area, space between areas, metal enclosure (V1.b, V1.c1, M2.c1)
-    variable ring_via 0.2
+    # via1 rows: space between via areas, metal enclosure (V1.b, V1.c1, M2.c1)
     variable ring_via_space 0.22
     variable ring_via_enclosure 0.05
     # n-well past the ntap diffusion (NW.e)
     variable ring_well_margin 0.24
     # inner rectangle and coordinate limits
+    # A side row of vias needs an inner side of 0.54 um, rounded up here to 0.6 um.
     variable ring_inner_min 0.6
     variable ring_inner_max 1000
     variable ring_coordinate_max 10000
@@ -75,7 +75,7 @@ proc danlay::guardring_plan {arguments} {
     }
     foreach {side size} [list width [expr {$x2 - $x1}] height [expr {$y2 - $y1}]] {
         if {$size < $ring_inner_min - 1e-9 || $size > $ring_inner_max + 1e-9} {
-            error "guardring: the -inner $side must be from $ring_inner_min to $ring_inner_max um, got [format %g $size] um"
+            error "guardring: the -inner $side must be from $ring_inner_min to $ring_inner_max um, got [danlay::snap $size] um"
         }
     }
     dict set plan inner [lmap value $inner {expr {double($value)}}]

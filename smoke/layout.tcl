@@ -24,4 +24,69 @@ foreach {cell generator options} $cells {
     danlay::write_gds $cell $output
     puts "smoke: $cell [dict get $result bbox] ports [dict get $result ports]"
 }
+
+# guard rings, each around one kit device whose body the ring ties, with the
+# device's distance to the ring's inner edge (left bottom right top, um)
+set guarded {
+    smoke_guard_p    sg13_lv_nmos {w 1 l 0.13 nf 1} {0.5 0.5 0.5 0.5} {-type ptap}
+    smoke_guard_n    sg13_lv_pmos {w 1 l 0.13 nf 1} {0.3 0.3 0.3 0.3} {-type ntap -metal 2}
+    smoke_guard_long sg13_lv_nmos {w 2 l 0.5 nf 1}  {0.5 0.5 12 0.5} {-type ptap -width 1 -metal 2}
+}
+
+# Read the terminal labels of a kit device as a dict of name and centre
+proc device_terminals {device} {
+    load $device
+    select top cell
+    select area labels
+    set terminals [dict create]
+    foreach text [setlabel text] box [setlabel box] {
+        lassign $box x1 y1 x2 y2
+        dict set terminals [string tolower $text] [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    select clear
+    return $terminals
+}
+
+# Paint a metal1 pad around a point and label it as a port
+proc pad_pin {name x y half_width half_height index} {
+    set box [list [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]]
+    danlay::rect m1 {*}$box
+    danlay::pin $name m1 {*}$box $index
+}
+
+# draw each device, its ring, and the parent that holds both and the ports
+foreach {cell device parameters margins options} $guarded {
+    puts "smoke: drawing $cell"
+    set name [danlay::device smoke $device [concat $parameters {guard 0 botc 0 viasrc 0 viadrn 0 viagate 0}]]
+    load $name
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    lassign $margins left bottom right top
+    set inner [list [danlay::snap [expr {$x1 - $left}]] [danlay::snap [expr {$y1 - $bottom}]] \
+        [danlay::snap [expr {$x2 + $right}]] [danlay::snap [expr {$y2 + $top}]]]
+    set ring [danlay::guardring ${cell}_ring {*}$options -inner $inner]
+    set terminals [device_terminals $name]
+
+    load $cell -quiet
+    danlay::place ${cell}_ring ring 0 0
+    danlay::place $name device 0 0
+    set index 0
+    # The kit's gate pad is below the Metal1 minimum area, so it is widened.
+    foreach {terminal half_width half_height} {d 0.1 0.1 g 0.3 0.105 s 0.1 0.1} {
+        pad_pin $terminal {*}[dict get $terminals $terminal] $half_width $half_height [incr index]
+    }
+    lassign [dict get $ring outer] x y
+    set half [expr {[dict get $ring width] / 2.0}]
+    pad_pin [dict get $ring ports] [expr {$x + $half}] [expr {$y + $half}] 0.1 0.1 [incr index]
+    select top cell
+    set bbox [box values]
+    save $cell
+
+    # keep the kit device beside its parent, so that build/mag holds the
+    # whole hierarchy for the guard-ring check
+    writeall force $name
+    danlay::write_gds $cell $output
+    puts "smoke: $cell $bbox ports d g s [dict get $ring ports]"
+}
 quit -noprompt

@@ -9,6 +9,8 @@ set suites [list \
     caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
     npnarray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/npnarray.test}] \
     dvbe     [list tclsh tests/dvbe.test] \
+    guardring [list magic -dnull -noconsole -rcfile $magicrc << {source tests/guardring.test}] \
+    guard_ring [list tclsh tests/guard_ring.test] \
     topology [list tclsh ttd/studies/topology.tcl -test] \
 ]
 

@@ -8,6 +8,8 @@ set output [danlay::workspace $root]
 # three parameter sets of each generator, and the caparray switch limits: the
 # widest switch under the smallest unit, the narrowest switch, and the most
 # gate tracks a column holds
+# The MOS pairs are the TTD's input pair M1/M2, cascode pair M5/M6 and source
+# pair M7/M8.
 set cells {
     smoke_cap4       caparray {-unit_ff 50 -n 4 -cols 2}
     smoke_cap10sw    caparray {-unit_ff 50 -n 10 -cols 5 -switch 4}
@@ -15,6 +17,9 @@ set cells {
     smoke_cap_wide   caparray {-side 2 -n 1 -switch 7.27}
     smoke_cap_narrow caparray {-unit_ff 50 -n 2 -cols 2 -switch 1.2}
     smoke_cap_rows   caparray {-side 2 -n 3 -cols 1 -switch 1.2}
+    smoke_cc_input   ccpair   {-device nmos -w 80 -l 0.3 -nf 5 -units 4 -extra 1 -wiring mirror -ring ptap}
+    smoke_cc_cascode ccpair   {-device pmos -w 32 -l 0.5 -nf 4 -units 2 -pattern abba2 -wiring cascode -ring ntap}
+    smoke_cc_source  ccpair   {-device pmos -w 160 -l 1 -nf 10 -units 4 -extra 2 -wiring source}
 }
 
 # draw each cell and write its GDS

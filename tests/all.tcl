@@ -7,6 +7,7 @@ set suites [list \
     sizing   [list tclsh tests/sizing.test] \
     spur     [list tclsh tests/spur.test] \
     caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
+    ccpair   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/ccpair.test}] \
     topology [list tclsh ttd/studies/topology.tcl -test] \
 ]
 
@@ -16,7 +17,7 @@ set failed 0
 foreach {name command} $suites {
     puts "tests: running $name"
     # Magic runs only a .tcl file named on its command line, so the
-    # caparray suite is sourced from standard input instead
+    # Magic suites are sourced from standard input instead
     if {"<<" ni $command} {
         lappend command </dev/null
     }

@@ -4,5 +4,6 @@ package ifneeded danlay 0.1 [list apply {dir {
     source [file join $dir guardring.tcl]
     source [file join $dir mosrow.tcl]
     source [file join $dir ccpair.tcl]
+    source [file join $dir mirror.tcl]
     package provide danlay 0.1
 }} $dir]

@@ -8,6 +8,7 @@ set suites [list \
     spur     [list tclsh tests/spur.test] \
     caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
     ccpair   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/ccpair.test}] \
+    mirror   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/mirror.test}] \
     topology [list tclsh ttd/studies/topology.tcl -test] \
 ]
 

@@ -80,24 +80,24 @@ proc centroids {args} {
     return $result
 }
 
-# Copy a smoke netlist with one device multiplied by a factor, or with the cell left out
+# Copy a smoke netlist with devices multiplied by factors, or with the cell left out
 # The multiplier scales the current exactly, where a wider finger would also
 # move the threshold by the model's narrow-width terms.
-proc netlist {cell device factor} {
+proc netlist {cell changes} {
     set file [open [file join $::root smoke $cell.spice]]
     set text [read $file]
     close $file
     set lines {}
     foreach line [split $text \n] {
-        if {$device eq "none" && [string match .subckt* $line]} {
+        if {$changes eq "missing" && [string match .subckt* $line]} {
             set line ".subckt unused_[lrange $line 1 end]"
         }
-        if {[lindex $line 0] eq $device} {
-            append line " m=$factor"
+        if {$changes ne "missing" && [dict exists $changes [lindex $line 0]]} {
+            append line " m=[dict get $changes [lindex $line 0]]"
         }
         lappend lines $line
     }
-    set name [file join $::work $cell.$device.$factor.spice]
+    set name [file join $::work $cell.[incr ::serial].spice]
     set file [open $name w]
     puts $file [join $lines \n]
     close $file
@@ -430,44 +430,44 @@ test result-1.9 {bounding box of the TTD input pair} -body {
 puts "ccpair: benches on schematic netlists at tt"
 
 test bench-1.1 {cc_input reads about nothing on the drawn sizes} -body {
-    expr {[figure [bench cc_input [netlist smoke_cc_input XB 1]] current_error_pct] < 0.05}
+    expr {[figure [bench cc_input [netlist smoke_cc_input {}]] current_error_pct] < 0.05}
 } -result 1
 
 test bench-1.2 {cc_input reads 1 % with B 1 % larger} -body {
-    figure [bench cc_input [netlist smoke_cc_input XB 1.01]] current_error_pct
+    figure [bench cc_input [netlist smoke_cc_input {XB 1.01}]] current_error_pct
 } -result 1.00
 
 test bench-1.3 {cc_input reads 1 % with A 1 % larger} -body {
-    figure [bench cc_input [netlist smoke_cc_input XA 1.01]] current_error_pct
+    figure [bench cc_input [netlist smoke_cc_input {XA 1.01}]] current_error_pct
 } -result 0.99
 
 test bench-1.4 {cc_input reads just past the 0.5 % row with B 0.6 % larger} -body {
-    figure [bench cc_input [netlist smoke_cc_input XB 1.006]] current_error_pct
+    figure [bench cc_input [netlist smoke_cc_input {XB 1.006}]] current_error_pct
 } -result 0.60
 
 test bench-1.5 {cc_input holds A at 250 uA and B at 21/20 of it} -body {
-    set figures [bench cc_input [netlist smoke_cc_input XB 1]]
+    set figures [bench cc_input [netlist smoke_cc_input {}]]
     list [figure $figures ia_ua] [figure $figures ib_ua]
 } -result {250.00 262.50}
 
 test bench-1.6 {cc_cascode reads 1 % with B 1 % larger} -body {
-    figure [bench cc_cascode [netlist smoke_cc_cascode XB 1.01]] current_error_pct
+    figure [bench cc_cascode [netlist smoke_cc_cascode {XB 1.01}]] current_error_pct
 } -result 1.00
 
 test bench-1.7 {cc_cascode reads 1 % with A 1 % larger} -body {
-    figure [bench cc_cascode [netlist smoke_cc_cascode XA 1.01]] current_error_pct
+    figure [bench cc_cascode [netlist smoke_cc_cascode {XA 1.01}]] current_error_pct
 } -result 0.99
 
 test bench-1.8 {cc_source reads 1 % with B 1 % larger} -body {
-    figure [bench cc_source [netlist smoke_cc_source XB 1.01]] current_error_pct
+    figure [bench cc_source [netlist smoke_cc_source {XB 1.01}]] current_error_pct
 } -result 1.00
 
 test bench-1.9 {cc_source reads 1 % with A 1 % larger} -body {
-    figure [bench cc_source [netlist smoke_cc_source XA 1.01]] current_error_pct
+    figure [bench cc_source [netlist smoke_cc_source {XA 1.01}]] current_error_pct
 } -result 0.99
 
 test bench-1.10 {a bench without its cell fails} -body {
-    bench cc_input [netlist smoke_cc_input none 1]
+    bench cc_input [netlist smoke_cc_input missing]
 } -returnCodes error -match glob -result {ngspice*}
 
 # Summary

@@ -325,7 +325,7 @@ proc danlay::mos_lefts {row widths rows total} {
 proc danlay::mos_slots {groups} {
     set taken {}
     set result {}
-    foreach group $groups {
+    foreach group $groups number [danlay::range [llength $groups]] {
         lassign $group kind verticals
         set spans {}
         foreach vertical $verticals {
@@ -357,6 +357,7 @@ proc danlay::mos_slots {groups} {
         foreach slot $candidate vertical $verticals span $spans {
             lappend taken [list $slot {*}$span]
             dict set vertical slot $slot
+            dict set vertical group $number
             lappend result $vertical
         }
     }
@@ -402,6 +403,11 @@ proc danlay::mos_draw {plan measured} {
             }
             dict set vertical span [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
             lappend spanned $vertical
+        }
+        if {$kind_of eq "pair"} {
+            set ends [concat {*}[lmap vertical $spanned {dict get $vertical span}]]
+            set union [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+            set spanned [lmap vertical $spanned {dict set vertical span $union}]
         }
         lappend groups [list $kind_of $spanned]
     }
@@ -481,23 +487,37 @@ proc danlay::mos_draw {plan measured} {
         danlay::rect m1 [expr {$x1 + 0.08}] [expr {$y1 + 0.06}] [expr {$x2 - 0.08}] [expr {$y2 - 0.06}]
     }
 
-    # draw Metal3 verticals
-    set leads {}
+    # find the extent of every Metal3 vertical
+    # Both of a pair get the extent of the longer one, so that A and B see equal
+    # Metal3 lengths; each keeps its vias on its own tracks.
+    set extents [dict create]
     foreach vertical $verticals {
-        set x [expr {[dict get $vertical slot] * $mos_slot_pitch}]
         set ends {}
         foreach point [dict get $vertical tracks] {
             lassign [danlay::mos_track $rows $point] - y width
             set height [danlay::mos_via_height $width]
-            danlay::mos_via via2 $x $y $mos_vertical_width $height
             lappend ends [expr {$y - $height / 2.0 - 0.05}] [expr {$y + $height / 2.0 + 0.05}]
         }
         switch -- [dict get $vertical edge] {
             top {lappend ends $high}
             bottom {lappend ends $low}
         }
-        set y1 [tcl::mathfunc::min {*}$ends]
-        set y2 [tcl::mathfunc::max {*}$ends]
+        set group [dict get $vertical group]
+        if {[dict exists $extents $group]} {
+            lappend ends {*}[dict get $extents $group]
+        }
+        dict set extents $group [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+    }
+
+    # draw Metal3 verticals
+    set leads {}
+    foreach vertical $verticals {
+        set x [expr {[dict get $vertical slot] * $mos_slot_pitch}]
+        foreach point [dict get $vertical tracks] {
+            lassign [danlay::mos_track $rows $point] - y width
+            danlay::mos_via via2 $x $y $mos_vertical_width [danlay::mos_via_height $width]
+        }
+        lassign [dict get $extents [dict get $vertical group]] y1 y2
         danlay::rect m3 [expr {$x - $half_via}] $y1 [expr {$x + $half_via}] $y2
         if {[dict get $vertical edge] ne "none"} {
             lappend leads [dict create net [dict get $vertical net] edge [dict get $vertical edge] \

@@ -97,31 +97,34 @@ proc danlay::mos_device {generator kind finger length fingers side} {
 
 # Draw every device of a plan, or none
 proc danlay::mos_devices {generator kind devices} {
+    set before [cellname list allcells]
     set drawn [dict create]
-    set cells {}
     try {
         dict for {key spec} $devices {
             dict with spec {
                 set measured [danlay::mos_device $generator $kind $finger $length $fingers $side]
             }
             dict set drawn $key $measured
-            lappend cells [dict get $measured cell]
         }
     } on error message {
-        danlay::mos_discard $cells
+        danlay::mos_discard $before
         error $message
     }
     return $drawn
 }
 
-# Remove cells drawn by a call that then failed
-proc danlay::mos_discard {cells} {
-    foreach cell $cells {
-        catch {cellname delete $cell}
+# Remove the cells that a failed call added to those in memory before it
+# The kit hands back an existing cell for parameters it has drawn before, so
+# only cells new to this call may go.
+proc danlay::mos_discard {before} {
+    foreach cell [lreverse [cellname list allcells]] {
+        if {$cell ni $before && $cell ne "danlay_scratch"} {
+            catch {cellname delete $cell}
+        }
     }
 }
 
-# Via cuts in a column of given width, as a Magic contact area
+# Paint a via area centred on a point
 proc danlay::mos_via {layer x y width height} {
     danlay::rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
@@ -376,7 +379,6 @@ proc danlay::mos_draw {plan measured} {
     variable mos_slot_pitch
     variable mos_vertical_width
     variable mos_side_bar
-    variable mos_row_gap
     set kind [dict get $plan kind]
     set rows [danlay::mos_layout $plan $measured]
     set dummies [expr {[dict get $plan dummies] > 0}]
@@ -454,7 +456,7 @@ proc danlay::mos_draw {plan measured} {
 
     # draw devices, straps, columns and vias
     foreach row $rows index [danlay::range [llength $rows]] {
-        danlay::mos_draw_row $row $index $measured $spans $kind $bar_left $bar_right
+        danlay::mos_draw_row $row $index $measured $bar_left $bar_right
     }
 
     # draw tracks
@@ -543,7 +545,7 @@ proc danlay::mos_draw {plan measured} {
 }
 
 # Draw one row with its straps, risers, columns and dummy ties
-proc danlay::mos_draw_row {row index measured spans kind bar_left bar_right} {
+proc danlay::mos_draw_row {row index measured bar_left bar_right} {
     set sign [dict get $row sign]
     lassign [dict get $row strap] strap1 strap2
     set strap_low [expr {min($strap1, $strap2)}]
@@ -646,22 +648,25 @@ proc danlay::mos_columns {fingers source drain flipped} {
 # ports is a list of {name kind} in port order, where kind is lead or body.
 # A failure after the kit devices are drawn removes every cell of the call.
 proc danlay::mos_cell {generator cell plan ring ports} {
+    set before [cellname list allcells]
     set measured [danlay::mos_devices $generator [dict get $plan kind] [dict get $plan devices]]
-    set cells [lmap device [dict values $measured] {dict get $device cell}]
     try {
         if {$ring eq "none"} {
             set bbox [danlay::mos_bare $cell $plan $measured $ports]
         } else {
-            lappend cells ${cell}_pair ${cell}_ring $cell
             set bbox [danlay::mos_ringed $cell $plan $measured $ring $ports]
         }
     } on error message {
-        lappend cells $cell
-        danlay::mos_discard [lreverse $cells]
+        danlay::mos_discard $before
         foreach name [list $cell ${cell}_pair ${cell}_ring] {
             file delete [file join [pwd] $name.mag]
         }
         error "$generator: $message"
+    }
+
+    # keep the kit devices beside the cell, so that the folder holds its whole hierarchy
+    foreach device [dict values $measured] {
+        writeall force [dict get $device cell]
     }
     return [dict create cell $cell bbox $bbox ports [lmap port $ports {lindex $port 0}]]
 }

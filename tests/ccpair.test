@@ -424,6 +424,38 @@ test result-1.9 {bounding box of the TTD input pair} -body {
     dict get [draw result_input -w 80 -l 0.3 -nf 5 -units 4 -extra 1 -ring ptap] bbox
 } -result {-18.6 -1.4 18.6 5.78}
 
+test result-2.1 {the working folder holds the whole hierarchy} -body {
+    draw result_hierarchy -ring ptap -nf 2 -extra 3
+    set missing {}
+    set visited {}
+    set cells [list result_hierarchy]
+    while {[llength $cells]} {
+        set cells [lassign $cells cell]
+        lappend visited $cell
+        if {![file exists [file join $work $cell.mag]]} {
+            lappend missing $cell
+        }
+        lappend cells {*}[cellname list children $cell]
+    }
+    list $missing [llength [lsort -unique $visited]]
+} -result {{} 6}
+
+test result-2.2 {a failed call keeps the kit cells that an earlier cell uses} -body {
+    draw result_earlier -ring ptap
+    set children [cellname list children result_earlier_pair]
+    rename danlay::guardring danlay::guardring_kept
+    proc danlay::guardring {args} {
+        error "guardring: planted failure"
+    }
+    try {
+        refuse {-ring ptap}
+    } finally {
+        rename danlay::guardring {}
+        rename danlay::guardring_kept danlay::guardring
+    }
+    list [llength $children] [lmap child $children {expr {$child in [cellname list allcells]}}]
+} -result {1 1}
+
 # Benches against schematic runs
 # A device made 1 % larger must read as a 1 % difference, in either device, so
 # that a factor of 2 or a swapped sense in a bench shows here.

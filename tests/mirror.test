@@ -409,6 +409,38 @@ test result-1.6 {bounding box of the tail mirror} -body {
     dict get [draw result_tail -w 4 -l 2 -ratios {4 2 1} -pattern cc] bbox
 } -result {-13.28 -0.94 13.28 4.88}
 
+test result-2.1 {the working folder holds the whole hierarchy} -body {
+    draw result_hierarchy -ring ptap -nf 2 -cascode 1
+    set missing {}
+    set visited {}
+    set cells [list result_hierarchy]
+    while {[llength $cells]} {
+        set cells [lassign $cells cell]
+        lappend visited $cell
+        if {![file exists [file join $work $cell.mag]]} {
+            lappend missing $cell
+        }
+        lappend cells {*}[cellname list children $cell]
+    }
+    list $missing [llength [lsort -unique $visited]]
+} -result {{} 7}
+
+test result-2.2 {a failed call keeps the kit cells that an earlier cell uses} -body {
+    draw result_earlier -ring ptap
+    set children [cellname list children result_earlier_pair]
+    rename danlay::guardring danlay::guardring_kept
+    proc danlay::guardring {args} {
+        error "guardring: planted failure"
+    }
+    try {
+        refuse {-ring ptap}
+    } finally {
+        rename danlay::guardring {}
+        rename danlay::guardring_kept danlay::guardring
+    }
+    list [llength $children] [lmap child $children {expr {$child in [cellname list allcells]}}]
+} -result {1 1}
+
 # Benches against schematic runs
 # An output made 1 % larger must read as a 1 % ratio error, and the bench must
 # report the worst output whichever it is.

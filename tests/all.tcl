@@ -11,6 +11,8 @@ set suites [list \
     dvbe     [list tclsh tests/dvbe.test] \
     guardring [list magic -dnull -noconsole -rcfile $magicrc << {source tests/guardring.test}] \
     guard_ring [list tclsh tests/guard_ring.test] \
+    ccpair   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/ccpair.test}] \
+    mirror   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/mirror.test}] \
     topology [list tclsh ttd/studies/topology.tcl -test] \
 ]
 

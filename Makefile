@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := primitives ttd
 
 # instances that must sit in a guard ring, as CELL:INSTANCE (the TTD cells come from make ttd)
-GUARD_PAIRS ?= ttd_pair_in:pair ttd_pair_src:pair
+GUARD_PAIRS ?= ttd_pair_in:pair ttd_pair_casc:pair ttd_pair_src:pair
 GUARD_DIR ?= build/mag
 GUARD_GAP ?= 2
 

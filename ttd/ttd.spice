@@ -31,9 +31,9 @@ xcpc vdd pc vdd vdd sg13_lv_pmos w=80u l=10u ng=8
 * input device M1, output copy M2, their sources M7 and M8, and cascodes M5 and M6
 * The PMOS cascode keeps the drain of M7 off the input node, because its gate-drain
 * capacitance times the mirror ratio would otherwise load the input with a pole near 2 MHz.
-xin in out vss ttd_pair_in
-xsrc s7 s8 pm vdd ttd_pair_src
-xcasc in out s7 s8 pc vdd ttd_pair_casc
+xin in out vss vss ttd_pair_in
+xsrc pm s7 s8 vdd vdd ttd_pair_src
+xcasc pc in out s7 s8 vdd ttd_pair_casc
 
 * output level for the next stage
 xm1r vcm vcm vss vss sg13_lv_nmos w=4u l=0.3u ng=1
@@ -43,22 +43,24 @@ xm5r vcm pc sr vdd sg13_lv_pmos w=1.6u l=0.5u ng=1
 xbank in b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vss ttd_capbank
 .ends
 
+* The three pairs keep the port names of danlay::ccpair, whose cells they are.
+
 * input pair, one finger more on M2 to make up for the diode's own conductance
-.subckt ttd_pair_in in out vss
-xm1 in in vss vss sg13_lv_nmos w=80u l=0.3u ng=20
-xm2 out in vss vss sg13_lv_nmos w=84u l=0.3u ng=21
+.subckt ttd_pair_in da db s b
+xm1 da da s b sg13_lv_nmos w=80u l=0.3u ng=20
+xm2 db da s b sg13_lv_nmos w=84u l=0.3u ng=21
 .ends
 
 * source pair, in the same ratio as the input pair
-.subckt ttd_pair_src s7 s8 pm vdd
-xm7 s7 pm vdd vdd sg13_lv_pmos w=160u l=1u ng=40
-xm8 s8 pm vdd vdd sg13_lv_pmos w=168u l=1u ng=42
+.subckt ttd_pair_src g da db s b
+xm7 da g s b sg13_lv_pmos w=160u l=1u ng=40
+xm8 db g s b sg13_lv_pmos w=168u l=1u ng=42
 .ends
 
 * cascode pair
-.subckt ttd_pair_casc in out s7 s8 pc vdd
-xm5 in pc s7 vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xm6 out pc s8 vdd sg13_lv_pmos w=32u l=0.5u ng=8
+.subckt ttd_pair_casc g da db sa sb b
+xm5 da g sa b sg13_lv_pmos w=32u l=0.5u ng=8
+xm6 db g sb b sg13_lv_pmos w=32u l=0.5u ng=8
 .ends
 
 * PTAT bias, I = (kT/q) ln 8 / R in each 24u/4u PMOS on pb

@@ -1,6 +1,6 @@
 TTD cascode pair: M6 to M5 current ratio at equal terminal voltages
 
-xdut in out s7 s8 pc vdd ttd_pair_casc
+xdut pc in out s7 s8 vdd ttd_pair_casc
 vdd vdd 0 {vdd}
 
 * sources 0.3 V below vdd, gate line from a 4u/0.5u diode on s7 at M5's finger current

@@ -1,6 +1,6 @@
 TTD input pair: M2 to M1 current ratio at equal drain voltage
 
-xdut in out vss ttd_pair_in
+xdut in out vss vss ttd_pair_in
 vss vss 0 0
 
 * M1 at its operating current, out held at the voltage of in

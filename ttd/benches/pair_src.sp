@@ -1,6 +1,6 @@
 TTD source pair: M8 to M7 current ratio at equal drain voltage
 
-xdut s7 s8 pm vdd ttd_pair_src
+xdut pm s7 s8 vdd vdd ttd_pair_src
 vdd vdd 0 {vdd}
 
 * gate line from a 4u/1u diode at M7's finger current

@@ -6,6 +6,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := primitives ttd
 
+# Python with the klayout module, which draws the npn13G2 PCells
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
 # instances that must sit in a guard ring, as CELL:INSTANCE (the TTD cells come from make ttd)
 GUARD_PAIRS ?= ttd_pair_in:pair ttd_pair_casc:pair ttd_pair_src:pair
 GUARD_DIR ?= build/mag

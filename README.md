@@ -4,9 +4,11 @@ danlay is a Tcl library of layout primitives for the IHP SG13G2 process and the 
 blocks built from it. The primitives are drawn by Magic Tcl generators. The first blocks are a
 tunable current-mode true-time-delay (TTD) cell, after *A Four-Element True-Time-Delay Slice-Based
 Receiver Array for FR3 Upper Mid-Band Wireless* (section III-B), and a temperature and process
-monitor. This release contains the unit cap_cmim array generator `danlay::caparray`, its smoke
-cells, the TTD capacitor bank `ttd_capbank`, the TTD sizing script, and the TTD cell as a
-schematic with its bias, testbenches and topology study. The TTD cell has no layout yet.
+monitor. This release contains five generators (`danlay::caparray`, `danlay::guardring`,
+`danlay::ccpair`, `danlay::mirror` and `danlay::npnarray`) with their smoke cells, the guard-ring
+layout check, the TTD sizing script, the TTD cell as a schematic with its bias, testbenches and
+topology study, and the TTD's central cells as layouts: the capacitor bank, the three matched
+pairs and the bias. The whole TTD cell has no layout yet.
 
 ## Commands
 
@@ -17,8 +19,9 @@ On a machine with the tools below, these two commands do the whole set-up and ru
 | `make` | builds every layout and view into `build/` and runs `signoff run` on every configuration |
 | `make test` | runs the unit test suites (`tests/all.tcl`) and ends with `N passed, N failed` |
 
-`make all` builds without signing off, `make ttd` redraws only the TTD cells, and `make studies`
-runs the switch sizing, PMOS finger and input topology studies. CI runs `.ci/run`, which installs the Debian packages it uses, runs
+`make all` builds without signing off, `make ttd` redraws only the TTD cells, `make check-guard`
+proves that each TTD pair sits in its guard ring, and `make studies` runs the switch sizing, PMOS
+finger and input topology studies. CI runs `.ci/run`, which installs the Debian packages it uses, runs
 `make all`, the tests and every `signoff run`, and prints `signoff/pending` and `tests/misses`.
 
 ## Sign-off
@@ -31,8 +34,8 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 
 | configuration | cells | last line now |
 |---|---|---|
-| `signoff/primitives.toml` | `smoke_cap4`, `smoke_cap10sw`, `smoke_cap16`, and the switch limit cells `smoke_cap_wide`, `smoke_cap_narrow`, `smoke_cap_rows` | `SIGNOFF PASS` |
-| `signoff/ttd.toml` | `ttd` (schematic only), `ttd_capbank` | `SIGNOFF OPEN` (the TTD has no layout yet, and its faults, Verilog-A model and layout rows are pending) |
+| `signoff/primitives.toml` | the smoke cells of every generator (`smoke_cap*`, `smoke_guard_*`, `smoke_cc_*`, `smoke_mr_*`, `smoke_npn*`) | `SIGNOFF PASS` |
+| `signoff/ttd.toml` | `ttd` (schematic only), `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias` | `SIGNOFF OPEN` (the TTD has no layout yet, and its faults, Verilog-A model and layout rows are pending) |
 
 The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
 the locked specification.
@@ -49,9 +52,25 @@ the locked specification.
 | signoff | 1.6c |
 | Tcl, tcllib | 8.6.16, 2.0 |
 | PDK | ihp-sg13g2 0.3.0 under `$PDK_ROOT` (`/opt/pdk`) |
+| Python with the `klayout` module | `$PYTHON_EXE`, or `python3` where it is not set |
 
 Every ngspice deck outside signoff needs `PDK=ihp-sg13g2` and the kit's `.spiceinit` beside it,
 because the machine's default PDK is sky130A. The Makefile and `.ci/run` set both.
+
+## Primitive library
+
+| generator | draws |
+|---|---|
+| `danlay::caparray` | unit cap_cmim array with dummies and optional switches (below) |
+| `danlay::guardring` | closed ptap ring, or ntap ring in n-well, contacted on all four sides |
+| `danlay::ccpair` | two matched MOS devices in ABBA or ABBA/BAAB with dummies, wired as a mirror, differential pair, source pair or cascode pair, optionally in a guard ring |
+| `danlay::mirror` | ratioed mirror, interdigitated or common-centroid, with dummies and an optional cascode row |
+| `danlay::npnarray` | npn13G2 devices 1:N around a central single device, with dummy devices and a substrate ring |
+
+The options, ports and smoke-cell figures of the last four are in `doc/primitives.rst`. The
+npn13G2 devices of `danlay::npnarray` are drawn by the kit's KLayout PCell library `SG13_dev`
+through `klayout.db` (the script `danlay/npn13g2.py`, run with `$PYTHON_EXE`) and read into Magic
+with `gds readonly true`, so their device layers in the GDS are written by KLayout, not by Magic.
 
 ## The caparray generator
 
@@ -138,6 +157,7 @@ operating-point conductances that `ttd/sizing.tcl` takes for its cascode gate-li
 
 | file | contents |
 |---|---|
+| `doc/primitives.rst` | the guard ring, MOS pair, mirror and npn13G2 array generators, the guard-ring check and the smoke cells |
 | `doc/ttd_capbank.rst` | the capacitor bank, its switch sizing and its measured steps |
 | `doc/ttd_topology.rst` | the input topology study and the choice of the NMOS-only input |
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |

@@ -109,9 +109,7 @@ proc danlay::caparray {cell args} {
     set columns [expr {$cols + 2 * $ring}]
     set lines [expr {$rows + 2 * $ring}]
 
-    if {$cell in [cellname list allcells]} {
-        error "caparray: cell $cell exists already, so it would be drawn over"
-    }
+    danlay::check_free caparray $cell
 
     # draw the kit devices first, so a failure leaves no cell behind
     set unit [danlay::device caparray cap_cmim [list w $side l $side doports 0]]
@@ -119,8 +117,7 @@ proc danlay::caparray {cell args} {
         set device [danlay::device caparray sg13_lv_nmos \
             [list w $finger l 0.13 nf 2 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]]
     }
-    load $cell -quiet
-    box values 0 0 0 0
+    danlay::new_cell $cell caparray
 
     # tile roles
     set active [dict create]

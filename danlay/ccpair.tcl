@@ -27,8 +27,9 @@ proc danlay::ccpair_plan {arguments} {
     if {$units % 2} {
         error "ccpair: -units must be even for -pattern $pattern, which is built of A-B pairs, got $units"
     }
-    if {$extra && $pattern ne "abba"} {
-        error "ccpair: -extra needs -pattern abba, where the extra device sits at the row centre, got -pattern $pattern"
+    # Two rows take half of the extra fingers each, at their centres.
+    if {$pattern eq "abba2" && $extra % 2} {
+        error "ccpair: -extra must be even, from 0 to 16, for -pattern abba2, which puts half of it at the centre of each row, got $extra"
     }
     set finger [danlay::mos_finger ccpair $device $w [expr {$units * $nf}]]
     dict set options finger $finger
@@ -38,6 +39,7 @@ proc danlay::ccpair_plan {arguments} {
 # List the slots of one row, left to right, with their column nets
 proc danlay::ccpair_row {sequence options side} {
     dict with options {}
+    set extra [danlay::ccpair_extra $pattern $extra]
     set nets [danlay::ccpair_nets $wiring]
     set slots {}
     if {$dummies} {
@@ -62,6 +64,11 @@ proc danlay::ccpair_row {sequence options side} {
         lappend slots [dict create device dummy_$side dummy 1]
     }
     return $slots
+}
+
+# Count the extra fingers of B in each row
+proc danlay::ccpair_extra {pattern extra} {
+    expr {$pattern eq "abba2" ? $extra / 2 : $extra}
 }
 
 # Name the nets of each wiring
@@ -113,6 +120,11 @@ proc danlay::ccpair_layout {options} {
     } else {
         set top [lrange [danlay::ccpair_repeat $units] 0 [expr {$units - 1}]]
         set bottom [string map {A B B A} $top]
+        if {$extra} {
+            set middle [expr {$units / 2}]
+            set top [linsert $top $middle X]
+            set bottom [linsert $bottom $middle X]
+        }
         set rows [list \
             [dict create side down reference unit_down \
                 gate_tracks [danlay::ccpair_swap $gate_nets] sd_tracks [danlay::ccpair_swap $sd_nets] \
@@ -131,7 +143,8 @@ proc danlay::ccpair_layout {options} {
             dict set devices dummy_$side [dict create finger $finger length $l fingers $dummies side $side]
         }
         if {$extra} {
-            dict set devices extra_$side [dict create finger $finger length $l fingers $extra side $side]
+            dict set devices extra_$side [dict create finger $finger length $l \
+                fingers [danlay::ccpair_extra $pattern $extra] side $side]
         }
     }
 

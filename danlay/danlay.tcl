@@ -99,12 +99,34 @@ proc danlay::via_stack {x y {from 1} {to 5}} {
     }
 }
 
+# Refuse cell names that are in memory already
+proc danlay::check_free {generator args} {
+    foreach cell $args {
+        if {$cell in [cellname list allcells]} {
+            error "$generator: cell $cell exists already, so it would be drawn over"
+        }
+    }
+}
+
+# Start a new, empty cell and make it the edit cell
+# The cell is created before it is loaded, because a bare load reads any
+# CELL.mag left in the folder by an earlier run and the new shapes land on top.
+proc danlay::new_cell {cell generator} {
+    danlay::check_free $generator $cell
+    cellname create $cell
+    load $cell -quiet
+    box values 0 0 0 0
+}
+
 # Draw a kit device and return its cell name
 # Any line the kit generator prints counts as an error, because it replaces
 # an illegal parameter by a legal one and only says so.
 proc danlay::device {generator device parameters} {
     variable messages
     set messages {}
+    if {"danlay_scratch" ni [cellname list allcells]} {
+        cellname create danlay_scratch
+    }
     load danlay_scratch -quiet
     rename ::puts ::danlay::_puts
     proc ::puts {args} {

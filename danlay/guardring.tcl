@@ -132,11 +132,7 @@ proc danlay::guardring {cell args} {
     dict with plan {}
     lassign $inner x1 y1 x2 y2
 
-    if {$cell in [cellname list allcells]} {
-        error "guardring: cell $cell exists already, so it would be drawn over"
-    }
-    load $cell -quiet
-    box values 0 0 0 0
+    danlay::new_cell $cell guardring
 
     # well under the ring and the inner rectangle
     if {$type eq "ntap"} {

@@ -55,17 +55,13 @@ proc danlay::mos_ring_check {generator device ring} {
     }
 }
 
-# Check that a cell name is free
+# Check that the cell name, and those of a ringed cell's subcells, are free
 proc danlay::mos_free {generator cell ring} {
     set names [list $cell]
     if {$ring ne "none"} {
         lappend names ${cell}_pair ${cell}_ring
     }
-    foreach name $names {
-        if {$name in [cellname list allcells]} {
-            error "$generator: cell $name exists already, so it would be drawn over"
-        }
-    }
+    danlay::check_free $generator {*}$names
 }
 
 # Draw one kit device and measure it
@@ -652,16 +648,19 @@ proc danlay::mos_cell {generator cell plan ring ports} {
     set measured [danlay::mos_devices $generator [dict get $plan kind] [dict get $plan devices]]
     try {
         if {$ring eq "none"} {
-            set bbox [danlay::mos_bare $cell $plan $measured $ports]
+            set bbox [danlay::mos_bare $generator $cell $plan $measured $ports]
         } else {
-            set bbox [danlay::mos_ringed $cell $plan $measured $ring $ports]
+            set bbox [danlay::mos_ringed $generator $cell $plan $measured $ring $ports]
         }
     } on error message {
         danlay::mos_discard $before
         foreach name [list $cell ${cell}_pair ${cell}_ring] {
             file delete [file join [pwd] $name.mag]
         }
-        error "$generator: $message"
+        if {![string match "$generator: *" $message]} {
+            set message "$generator: $message"
+        }
+        error $message
     }
 
     # keep the kit devices beside the cell, so that the folder holds its whole hierarchy
@@ -672,10 +671,9 @@ proc danlay::mos_cell {generator cell plan ring ports} {
 }
 
 # Draw the rows with their own tap and label the ports
-proc danlay::mos_bare {cell plan measured ports} {
+proc danlay::mos_bare {generator cell plan measured ports} {
     dict set plan tap 1
-    load $cell -quiet
-    box values 0 0 0 0
+    danlay::new_cell $cell $generator
     set drawn [danlay::mos_draw $plan $measured]
 
     # label leads at their ends and the body on the tap
@@ -698,15 +696,14 @@ proc danlay::mos_bare {cell plan measured ports} {
 }
 
 # Draw the rows as instance pair inside a guard ring, and label the ports in CELL
-proc danlay::mos_ringed {cell plan measured ring ports} {
+proc danlay::mos_ringed {generator cell plan measured ring ports} {
     variable mos_ring_margin
     variable mos_ring_width
 
     # draw the rows without a tap
     dict set plan tap 0
     set pair ${cell}_pair
-    load $pair -quiet
-    box values 0 0 0 0
+    danlay::new_cell $pair $generator
     set drawn [danlay::mos_draw $plan $measured]
     select top cell
     lassign [box values] x1 y1 x2 y2
@@ -723,8 +720,7 @@ proc danlay::mos_ringed {cell plan measured ring ports} {
     lassign $outer ox1 oy1 ox2 oy2
 
     # place both
-    load $cell -quiet
-    box values 0 0 0 0
+    danlay::new_cell $cell $generator
     danlay::place $pair pair 0 0
     danlay::place $ring_cell ring 0 0
 

@@ -129,17 +129,12 @@ proc danlay::npnarray {cell args} {
     set plan [danlay::npnarray_plan $args]
     dict with plan {}
 
-    if {$cell in [cellname list allcells]} {
-        error "npnarray: cell $cell exists already, so it would be drawn over"
-    }
+    danlay::check_free npnarray $cell
 
     # draw the kit device first, so a failure leaves no cell behind
     set device [danlay::npn_device]
 
-    # start from an empty cell, never from a stale .mag of the same name
-    cellname create $cell
-    load $cell -quiet
-    box values 0 0 0 0
+    danlay::new_cell $cell npnarray
 
     # set the pitch so that neighbouring p+ rings coincide
     set pitch_x [expr {2 * $npn_ring_x - $npn_ring_width}]

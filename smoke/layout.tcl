@@ -9,7 +9,8 @@ set output [danlay::workspace $root]
 # widest switch under the smallest unit, the narrowest switch, and the most
 # gate tracks a column holds
 # The MOS pairs are the TTD's input pair M1/M2, cascode pair M5/M6 and source
-# pair M7/M8, and the mirrors its PTAT copies XM1/XM2/XM9 and tail mirror
+# pair M7/M8, the last both in one row and in the two ringed rows that fit the
+# TTD cell, and the mirrors its PTAT copies XM1/XM2/XM9 and tail mirror
 # XM8/XM7/XM11. The cascoded mirror copies M10/M11 at 3:10, with cascodes as
 # wide as the mirror devices.
 set cells {
@@ -25,6 +26,7 @@ set cells {
     smoke_cc_input   ccpair   {-device nmos -w 80 -l 0.3 -nf 5 -units 4 -extra 1 -wiring mirror -ring ptap}
     smoke_cc_cascode ccpair   {-device pmos -w 32 -l 0.5 -nf 4 -units 2 -pattern abba2 -wiring cascode -ring ntap}
     smoke_cc_source  ccpair   {-device pmos -w 160 -l 1 -nf 10 -units 4 -extra 2 -wiring source}
+    smoke_cc_source_rows ccpair {-device pmos -w 160 -l 1 -nf 10 -units 4 -pattern abba2 -extra 2 -wiring source -ring ntap}
     smoke_mr_bias    mirror   {-device pmos -w 24 -l 4 -nf 6 -ratios {1 1 1} -diode 0 -ring ntap}
     smoke_mr_tail    mirror   {-device nmos -w 4 -l 2 -ratios {4 2 1} -pattern cc}
     smoke_mr_cascode mirror   {-device nmos -w 4 -l 2 -ratios {3 10} -pattern cc -cascode 1 -lc 0.5 -ring ptap}
@@ -81,7 +83,7 @@ foreach {cell device parameters margins options} $guarded {
     set ring [danlay::guardring ${cell}_ring {*}$options -inner $inner]
     set terminals [device_terminals $name]
 
-    load $cell -quiet
+    danlay::new_cell $cell smoke
     danlay::place ${cell}_ring ring 0 0
     danlay::place $name device 0 0
     set index 0

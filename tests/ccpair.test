@@ -63,7 +63,7 @@ proc centroids {args} {
         foreach slot [dict get $row slots] {
             if {[dict get $slot dummy]} continue
             set name [expr {"da" in [dict get $slot columns] ? "A" : "B"}]
-            set weight [expr {[string match extra* [dict get $slot device]] ? [dict get $options extra] : [dict get $options nf]}]
+            set weight [dict get $layout plan devices [dict get $slot device] fingers]
             lassign [dict get $sums $name] count sum_x sum_y
             dict set sums $name [list [expr {$count + $weight}] [expr {$sum_x + $weight * $x}] \
                 [expr {$sum_y + $weight * $line}]]
@@ -286,9 +286,9 @@ test dummy-1.4 {-dummies 9} -body {
     refuse {-dummies 9}
 } -match glob -result {*-dummies * 0 to 8*}
 
-test extra-1.1 {-extra with abba2} -body {
-    refuse {-pattern abba2 -extra 1}
-} -match glob -result {*-extra needs -pattern abba*abba2*}
+test extra-1.1 {odd -extra with abba2} -body {
+    refuse {-pattern abba2 -extra 3}
+} -match glob -result {*-extra must be even, from 0 to 16, for -pattern abba2*got 3}
 
 test extra-1.2 {-extra 16 draws} -body {
     dict get [draw extra_most -extra 16 -w 4] ports
@@ -301,6 +301,27 @@ test extra-1.3 {-extra 17} -body {
 test extra-1.4 {-extra -1} -body {
     refuse {-extra -1}
 } -match glob -result {*-extra * 0 to 16*}
+
+test extra-1.5 {-extra 2 with abba2 draws one extra finger in each row} -body {
+    set result [draw extra_rows -pattern abba2 -extra 2]
+    list [dict get $result ports] [dict get $result sequence]
+} -result {{da db s b} {{A X B} {B X A}}}
+
+test extra-1.6 {-extra 16 with abba2 draws} -body {
+    dict get [draw extra_rows_most -pattern abba2 -extra 16 -w 4] ports
+} -result {da db s b}
+
+test extra-1.7 {-extra 18 with abba2, the next even count over the limit} -body {
+    refuse {-pattern abba2 -extra 18}
+} -match glob -result {*-extra * 0 to 16*18*}
+
+test extra-1.8 {-extra 17 with abba2} -body {
+    refuse {-pattern abba2 -extra 17}
+} -match glob -result {*-extra * 0 to 16*17*}
+
+test extra-1.9 {-extra 1 with abba2, the smallest odd count} -body {
+    refuse {-pattern abba2 -extra 1}
+} -match glob -result {*-extra must be even*abba2*got 1}
 
 # Words
 puts "ccpair: device, pattern, wiring and ring"
@@ -353,6 +374,63 @@ test options-1.4 {a ring subcell name that exists already} -body {
     set failed [catch {danlay::ccpair taken -ring ptap} message]
     list $failed $message [expr {[snapshot] eq $before}]
 } -result {1 {ccpair: cell taken_pair exists already, so it would be drawn over} 1}
+
+# Stale cells
+puts "ccpair: stale cells on disk"
+
+# Leave CELL.mag on disk with a stray Metal5 square, as an earlier run would,
+# and take the cell out of memory, as a new session would find it
+proc stale {cell} {
+    danlay::new_cell $cell stale
+    danlay::rect m5 200 200 201 201
+    save $cell
+    cellname delete $cell
+}
+
+# Tell whether the .mag of a cell holds Metal5
+proc metal5 {cell} {
+    set file [open [file join $::work $cell.mag]]
+    set text [read $file]
+    close $file
+    expr {[string first "<< metal5 >>" $text] >= 0}
+}
+
+# Read the far corner of a cell's bounding box
+proc far_corner {cell} {
+    load $cell
+    select top cell
+    lassign [box values] - - x2 y2
+    select clear
+    list $x2 $y2
+}
+
+test stale-1.1 {a ringed pair drawn over stale .mag files holds no stray shape} -body {
+    set names {stale_ringed stale_ringed_pair stale_ringed_ring}
+    foreach name $names {
+        stale $name
+    }
+    set before [lmap name $names {metal5 $name}]
+    set loaded [lmap name $names {expr {$name in [cellname list allcells]}}]
+    draw stale_ringed -ring ptap
+    set after [lmap name $names {metal5 $name}]
+    lassign [far_corner stale_ringed] x y
+    list $before $loaded $after [expr {$x < 100 && $y < 100}]
+} -result {{1 1 1} {0 0 0} {0 0 0} 1}
+
+test stale-1.2 {a bare pair drawn over a stale .mag holds no stray shape} -body {
+    stale stale_bare
+    set before [metal5 stale_bare]
+    draw stale_bare
+    lassign [far_corner stale_bare] x y
+    list $before [metal5 stale_bare] [expr {$x < 100 && $y < 100}]
+} -result {1 0 1}
+
+test stale-1.3 {a new cell already in memory is refused} -body {
+    draw stale_memory
+    set before [snapshot]
+    set failed [catch {danlay::new_cell stale_memory test} message]
+    list $failed $message [expr {[snapshot] eq $before}]
+} -result {1 {test: cell stale_memory exists already, so it would be drawn over} 1}
 
 # Kit generator messages
 puts "ccpair: kit generator messages"
@@ -456,6 +534,17 @@ test result-2.2 {a failed call keeps the kit cells that an earlier cell uses} -b
     list [llength $children] [lmap child $children {expr {$child in [cellname list allcells]}}]
 } -result {1 1}
 
+test result-2.3 {extra fingers at the centre of two rows keep the centroid} -body {
+    centroids -units 4 -nf 3 -extra 4 -w 12 -pattern abba2
+} -result {0.000 0.500 0.000 0.500}
+
+test result-2.4 {two rows of six units take half of the extra fingers each} -body {
+    set options [danlay::ccpair_plan {-units 6 -w 6 -pattern abba2 -extra 6}]
+    set layout [danlay::ccpair_layout $options]
+    list [dict get $layout sequence] [dict get $layout plan devices extra_up fingers] \
+        [dict get $layout plan devices extra_down fingers]
+} -result {{{A B B X A A B} {B A A X B B A}} 3 3}
+
 # Benches against schematic runs
 # A device made 1 % larger must read as a 1 % difference, in either device, so
 # that a factor of 2 or a swapped sense in a bench shows here.
@@ -500,6 +589,18 @@ test bench-1.9 {cc_source reads 1 % with A 1 % larger} -body {
 
 test bench-1.10 {a bench without its cell fails} -body {
     bench cc_input [netlist smoke_cc_input missing]
+} -returnCodes error -match glob -result {ngspice*}
+
+test bench-1.11 {cc_source_rows reads 1 % with B 1 % larger} -body {
+    figure [bench cc_source_rows [netlist smoke_cc_source_rows {XB 1.01}]] current_error_pct
+} -result 1.00
+
+test bench-1.12 {cc_source_rows reads 1 % with A 1 % larger} -body {
+    figure [bench cc_source_rows [netlist smoke_cc_source_rows {XA 1.01}]] current_error_pct
+} -result 0.99
+
+test bench-1.13 {cc_source_rows without its cell fails} -body {
+    bench cc_source_rows [netlist smoke_cc_source_rows missing]
 } -returnCodes error -match glob -result {ngspice*}
 
 # Summary

@@ -120,11 +120,12 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - The npn13G2 model has nf = 1.018, so ΔVBE is 2.6 % above (kT/q)·ln N at 27 °C and fails
        a 2 % row. Own pending keys under ``primitives:smoke:`` would collide with a configuration.
      - serious
-     - Compare ΔVBE with nf·(kT/q)·ln N within 1.5 %, with nf cited from the model card. Own
-       pending rows use prefixes that name no configuration (``smoke:``, ``views:``,
-       ``stretch:``, ``next:``).
-     - The npn array smoke row.
-     - open: not built yet (issue 4)
+     - ΔVBE is compared with nf·(kT/q)·ln N within 1.5 %, with nf = 1.018 cited from
+       ``sg13g2_hbt_mod.lib`` in each bench. Own pending rows use prefixes that name no
+       configuration (``smoke:``, ``views:``, ``stretch:``, ``next:``).
+     - Rows ``npn8_dvbe``, ``npn2_dvbe`` and ``npn24_dvbe`` of ``signoff/primitives.toml``
+       (+0.82 %, +1.04 % and +0.74 % at tt in the issue 4 run).
+     - closed
    * - R10
      - A divider lengthens the ring transient, and an operating point holds an odd ring at its
        metastable point, so ``idd`` with the ring running is wrong.
@@ -137,18 +138,22 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - Magic's device generator silently redraws a finger narrower than 0.15 µm at 0.15 µm, so an
        option passes and LVS fails later.
      - minor
-     - ``caparray`` checks every option and derived value and treats any ``gencell`` message as an
-       error. The other generators come with issue 4.
-     - ``tests/caparray.test``.
-     - partly closed
+     - Every generator checks its options and derived values (finger width at least 0.15 µm and
+       on the 5 nm grid, even units, a ratio the pattern cannot place) before drawing, and treats
+       any ``gencell`` message as an error.
+     - ``tests/caparray.test``, ``tests/guardring.test``, ``tests/ccpair.test``,
+       ``tests/mirror.test``, ``tests/npnarray.test``.
+     - closed
    * - m2
      - The guard-ring fault counts any output containing "guard ring" as a catch, and a selection
        by layer picks up switches that sit in no ring.
      - minor
-     - The check selects the pair by instance, prints "guard ring" only on a failed proof, and
-       exits with another code on input errors.
-     - Tests of ``checks/guard_ring.tcl`` (``make check-guard``). Fault ``guard_ring_deleted``.
-     - open: not built yet (issue 4)
+     - ``checks/guard_ring.tcl`` takes the pair by its instance path, prints "guard ring" only when
+       the proof of a closed, contacted ring of the right tap kind within 2 µm fails (exit 1), and
+       stops with another message and exit 2 on a missing file, cell, instance or layer.
+     - ``tests/guard_ring.test`` (whole ring, gap, wrong tap, too far, no contacts, no ring,
+       missing file and instance). ``make check-guard`` in CI. Fault ``guard_ring_deleted``.
+     - closed
    * - m3
      - The 5.6 µm unit is 47.9 fF in the model, and the 182 Ω to 340 Ω window is −26 %/+39 %
        around 245 Ω rather than ±30 %.

@@ -16,7 +16,7 @@ puts "ttd: ttd_capbank [dict get $result bbox] ports [dict get $result ports]"
 set pairs {
     ttd_pair_in   {-device nmos -w 80 -l 0.3 -nf 5 -units 4 -extra 1 -wiring mirror -ring ptap}
     ttd_pair_casc {-device pmos -w 32 -l 0.5 -nf 4 -units 2 -pattern abba2 -wiring cascode -ring ntap}
-    ttd_pair_src  {-device pmos -w 160 -l 1 -nf 10 -units 4 -extra 2 -wiring source -ring ntap}
+    ttd_pair_src  {-device pmos -w 160 -l 1 -nf 10 -units 4 -pattern abba2 -extra 2 -wiring source -ring ntap}
 }
 foreach {cell options} $pairs {
     puts "ttd: drawing $cell"

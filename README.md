@@ -153,6 +153,23 @@ margins of the signal-path devices, `signoff sim signoff/ttd.toml bias_spread --
 bias currents under mismatch, and `signoff sim signoff/ttd.toml gate_line --corner tt` the
 operating-point conductances that `ttd/sizing.tcl` takes for its cascode gate-line term.
 
+## TTD central cells
+
+The TTD's matched pairs and its bias are drawn by `ttd/layout.tcl` from the library's generators
+and signed off as cells of `signoff/ttd.toml`. Their netlists are subcircuits of `ttd/ttd.spice`,
+and the pairs keep the port names of `danlay::ccpair`. `make check-guard` proves that each pair
+sits in its ring.
+
+| cell | devices | drawn as | size (µm) |
+|---|---|---|---|
+| `ttd_pair_in` | M1 80u/0.3u (20 fingers, diode), M2 84u/0.3u (21 fingers) | `ccpair` ABBA, mirror wiring, M2's extra finger at the centre, ptap ring | 37.2 × 7.2 |
+| `ttd_pair_casc` | M5, M6 32u/0.5u (8 fingers each) | `ccpair` two rows, cascode wiring, ntap ring | 14.3 × 13.1 |
+| `ttd_pair_src` | M7 160u/1u (40 fingers), M8 168u/1u (42 fingers) | `ccpair` two rows, source wiring, one extra finger of M8 at the centre of each row, ntap ring | 66.4 × 13.1 |
+
+Each pair has its own row, the current ratio at equal terminal voltages on the extracted RC
+netlist at every corner, at most 0.5 % from its drawn ratio (benches `ttd/benches/pair_in.sp`,
+`pair_casc.sp` and `pair_src.sp`).
+
 ## Documents
 
 | file | contents |

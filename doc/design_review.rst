@@ -12,7 +12,9 @@ NMOS-only topology (``doc/ttd_topology.rst``), held on the proposed cell before 
 The reviewer read the plan, the locked specification and a description of the proposed cell, and
 ran no simulation.
 
-The status is given as of issue 3, which built the TTD schematic ``ttd/ttd.spice`` with its bias,
+The status is given as of issue 4, which built the guard-ring, MOS pair, mirror and npn13G2 array
+generators with their smoke cells, the guard-ring check ``checks/guard_ring.tcl``, and the layouts
+of the TTD's pairs and bias. Issue 3 built the TTD schematic ``ttd/ttd.spice`` with its bias,
 the topology study and every testbench but the Verilog-A comparison, and signed the cell off at
 schematic level in ``signoff/ttd.toml``. Issue 2 built the flow skeleton, ``ttd/sizing.tcl``,
 ``danlay::caparray`` and the capacitor bank. An open row names the issue that builds its part. For
@@ -288,10 +290,13 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - A 20:21:1 device set is not a ``ccpair``, so the guard-ring check may find no pair, and a
        single replica finger at an array edge shifts ``vcm``.
      - minor
-     - Draw M1, M2 and M1r, and M7, M8, M12 and M7r, with ``mirror`` and dummies, the replica at
-       the centroid, and point the guard-ring check at that instance.
-     - ``make check-guard``, LVS and ``ttd.width_um``/``height_um`` with the layout.
-     - open: issue 4
+     - M1/M2 and M7/M8 are ``ccpair`` cells whose extra fingers of M2 and M8 sit at the centre
+       of each row (``-extra``), so the pairs keep their centroid and the guard-ring check finds
+       each one by its instance ``pair``. The replicas M1r, M7r and M5r are placed with the top
+       cell.
+     - ``make check-guard``, rows ``pair_in_ratio`` and ``pair_src_ratio`` (0.026 % and
+       0.060 % worst on the extracted cells in issue 4).
+     - partly closed: the replica placement comes with the TTD layout (issue 9)
    * - T9
      - Without its start-up device the core may still start from leakage at the hot corners.
      - minor

@@ -295,7 +295,7 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        each one by its instance ``pair``. The replicas M1r, M7r and M5r are placed with the top
        cell.
      - ``make check-guard``, rows ``pair_in_ratio`` and ``pair_src_ratio`` (0.026 % and
-       0.060 % worst on the extracted cells in issue 4).
+       0.0064 % worst on the extracted cells, ``signoff run signoff/ttd.toml`` in issue 4).
      - partly closed: the replica placement comes with the TTD layout (issue 9)
    * - T9
      - Without its start-up device the core may still start from leakage at the hot corners.

@@ -13,6 +13,8 @@ set suites [list \
     guard_ring [list tclsh tests/guard_ring.test] \
     ccpair   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/ccpair.test}] \
     mirror   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/mirror.test}] \
+    pcell    [list tclsh tests/pcell.test] \
+    bias_layout [list magic -dnull -noconsole -rcfile $magicrc << {source tests/bias_layout.test}] \
     topology [list tclsh ttd/studies/topology.tcl -test] \
 ]
 

@@ -24,4 +24,11 @@ foreach {cell options} $pairs {
     danlay::write_gds $cell $output
     puts "ttd: $cell [dict get $result bbox] ports [dict get $result ports]"
 }
+
+# bias: PTAT core, error amplifier, mirrors and start-up
+source [file join $root ttd bias_layout.tcl]
+puts "ttd: drawing ttd_bias"
+set result [ttd::bias ttd_bias]
+danlay::write_gds ttd_bias $output
+puts "ttd: ttd_bias [dict get $result bbox] ports [dict get $result ports]"
 quit -noprompt

@@ -165,10 +165,24 @@ sits in its ring.
 | `ttd_pair_in` | M1 80u/0.3u (20 fingers, diode), M2 84u/0.3u (21 fingers) | `ccpair` ABBA, mirror wiring, M2's extra finger at the centre, ptap ring | 37.2 × 7.2 |
 | `ttd_pair_casc` | M5, M6 32u/0.5u (8 fingers each) | `ccpair` two rows, cascode wiring, ntap ring | 14.3 × 13.1 |
 | `ttd_pair_src` | M7 160u/1u (40 fingers), M8 168u/1u (42 fingers) | `ccpair` two rows, source wiring, one extra finger of M8 at the centre of each row, ntap ring | 66.4 × 13.1 |
+| `ttd_bias` | PTAT core Q1 and Q8a to Q8h with the rppd, core mirror XM1/XM2/XM9, error amplifier XM3 to XM6, tail mirror XM7/XM8/XM11, start-up XM10/XM12 | `npnarray` 1:8, `mirror` and `ccpair` cells, kit devices, and the rppd from the kit's KLayout PCell (`danlay/pcell.py`); drawn by `ttd/bias_layout.tcl` | 64.3 × 56.8 |
 
 Each pair has its own row, the current ratio at equal terminal voltages on the extracted RC
 netlist at every corner, at most 0.5 % from its drawn ratio (benches `ttd/benches/pair_in.sp`,
-`pair_casc.sp` and `pair_src.sp`).
+`pair_casc.sp` and `pair_src.sp`). The bias has two, on `ttd/benches/bias.sp`: the PTAT current
+in one 24u/4u copy on `pb` between 3 µA and 12 µA, and that current after a start from all-zero
+nodes with VDD ramps of 10 ns and 100 µs within 5 % of its operating point.
+
+| row | limit | worst on the extracted cell |
+|---|---|---|
+| `pair_in_ratio` | at most 0.5 % | 0.026 % (ff_cold) |
+| `pair_casc_ratio` | at most 0.5 % | 0.00005 % (ff_cold) |
+| `pair_src_ratio` | at most 0.5 % | 0.0064 % (ff_cold) |
+| `bias_iref` | 3 µA to 12 µA | 4.50 µA (ss_cold) to 9.24 µA (ff_hot) |
+| `bias_startup` | at most 5 % | 0.00005 % (ss_cold) |
+
+The figures are from `signoff run signoff/ttd.toml` at the commit that merged the bias layout
+(issue 4).
 
 ## Documents
 

@@ -61,7 +61,7 @@ MOS pair
 is a kit ``sg13_lv_nmos`` or ``sg13_lv_pmos`` of ``-nf`` fingers, and the units are placed in one
 row (ABBA) or in two rows (ABBA over BAAB), with dummy fingers at both ends of each row. With
 ``-extra K``, B gets K more fingers as one device at the centre of the row, so the centroid holds
-for the TTD's 20:21 and 40:42 pairs. Source and drain tracks run on Metal2 over the fingers, and
+for the TTD's 20:21 and 40:42 pairs. In two rows K must be even, and each row gets K/2. Source and drain tracks run on Metal2 over the fingers, and
 the ports leave on Metal3 leads at the top or bottom edge. The leads of A and B take mirrored slots
 on either side of the centre and have equal lengths and via counts.
 
@@ -293,7 +293,7 @@ Each generator is drawn at three or more parameter sets by ``smoke/layout.tcl``.
 listed with hand-written netlists in ``signoff/primitives.toml``, which also holds each family's
 own row on the extracted RC netlist at tt, ss_cold and ff_hot. Every cell passes DRC, LVS and RC
 extraction in that run. The figures below are from ``signoff run signoff/primitives.toml`` at the
-merge of the four generators (issue 4).
+commit that added the two-row source pair (issue 4).
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,10 @@ merge of the four generators (issue 4).
      - TTD M7/M8, PMOS ABBA with two extra fingers
      - ratio error at most 0.5 %
      - 0.066 % (ss_cold)
+   * - ``smoke_cc_source_rows``
+     - TTD M7/M8 in two rows, one extra finger of B at the centre of each, ntap ring
+     - ratio error at most 0.5 %
+     - 0.0071 % (ss_cold)
    * - ``smoke_mr_bias``
      - three 6-finger PMOS copies, no diode, ntap ring
      - ratio error at most 1 %

@@ -71,6 +71,8 @@ The options, ports and smoke-cell figures of the last four are in `doc/primitive
 npn13G2 devices of `danlay::npnarray` are drawn by the kit's KLayout PCell library `SG13_dev`
 through `klayout.db` (the script `danlay/npn13g2.py`, run with `$PYTHON_EXE`) and read into Magic
 with `gds readonly true`, so their device layers in the GDS are written by KLayout, not by Magic.
+The rppd resistor of `ttd_bias` is drawn the same way from the kit's rppd PCell by
+`danlay/pcell.py`, because Magic writes its rppd without the EXTBlock layer (111/0).
 
 ## The caparray generator
 

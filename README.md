@@ -184,7 +184,8 @@ nodes with VDD ramps of 10 ns and 100 µs within 5 % of its operating point.
 | `bias_startup` | at most 5 % | 0.00005 % (ss_cold) |
 
 The figures are from `signoff run signoff/ttd.toml` at the commit that merged the bias layout
-(issue 4).
+(issue 4). The ratio bench was checked once on the schematic at tt with M2 drawn 88u/0.3u with 22
+fingers, where it must read (22/20)/(21/20) − 1 = 4.762 %, and it read 4.7619 %.
 
 ## Documents
 

@@ -3,6 +3,7 @@
 namespace eval danlay {
     variable grid_nm 5
     variable messages {}
+    variable pcell_script [file join [file dirname [file normalize [info script]]] pcell.py]
 }
 
 # Parse options against a spec of {name default check ...}
@@ -177,4 +178,60 @@ proc danlay::workspace {root} {
 proc danlay::write_gds {cell output} {
     load $cell
     gds write [file join $output $cell.gds]
+}
+
+# Draw a device through the kit's KLayout PCell and read it into Magic
+# The script runs on every call, so a broken Python set-up shows at once and not
+# only in a fresh session. The cell is read once a session and keeps its GDS
+# layers (readonly), because Magic's own npn13G2 and rppd fail the kit's decks.
+proc danlay::kit_pcell {generator cell device marker parameters} {
+    variable pcell_script
+    global env
+
+    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+        error "$generator: PYTHON_EXE is not set, so the $device PCell cannot be drawn"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    set output [file join [pwd] $cell.gds]
+    set scratch [file join [pwd] ${cell}_scratch]
+    file delete -force $scratch
+    file mkdir $scratch
+    set draft [file join $scratch $cell.gds]
+
+    # run the PCell script with its own temporary folder
+    # The kit's PCell library writes preprocessed modules under TMPDIR with fixed
+    # names, so runs sharing /tmp could read each other's files.
+    set failed [catch {
+        exec env KLAYOUT_PATH=$kit TMPDIR=$scratch PYTHONDONTWRITEBYTECODE=1 \
+            $env(PYTHON_EXE) $pcell_script $draft $cell $device $marker {*}$parameters
+    } reply]
+    set lines [split [string trim $reply] \n]
+    if {$failed} {
+        set reason [string trim [lindex $lines end]]
+    } elseif {$reply eq ""} {
+        set reason "it printed nothing"
+    } elseif {$reply ne "pcell.py: wrote $cell to $draft"} {
+        set reason "it printed '[string trim [lindex $lines 0]]'"
+    } elseif {![file exists $draft]} {
+        set reason "it wrote no GDS"
+    }
+    if {[info exists reason]} {
+        file delete -force $scratch
+        error "$generator: the $device PCell script failed: $reason"
+    }
+
+    # read it once a session, keeping its layers
+    if {$cell ni [cellname list allcells]} {
+        file rename -force $draft $output
+        set readonly [gds readonly]
+        gds readonly true
+        set status [catch {gds read $output} message]
+        gds readonly $readonly
+        if {$status || $cell ni [cellname list allcells]} {
+            file delete -force $output $scratch
+            error "$generator: Magic could not read $output: $message"
+        }
+    }
+    file delete -force $scratch
+    return $cell
 }

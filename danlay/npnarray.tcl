@@ -7,7 +7,6 @@ namespace eval danlay {
     variable npn_ring_high 3.58
     variable npn_ring_width 0.5
     variable npn_cell danlay_npn13G2
-    variable npn_script [file join [file dirname [file normalize [info script]]] npn13g2.py]
 }
 
 # Odd divisors of a count, smallest first
@@ -56,61 +55,10 @@ proc danlay::npnarray_plan {arguments} {
     return $plan
 }
 
-# Draw the kit's npn13G2 through its KLayout PCell and read it into Magic
-# The script runs on every call, so a broken Python set-up shows at once and not
-# only in a fresh session. Magic keeps the cell's GDS layers (readonly), because
-# its own npn13G2 output fails the kit's DRC deck.
+# Draw the kit's npn13G2, with the default emitter of the netlist's npn13G2
 proc danlay::npn_device {} {
     variable npn_cell
-    variable npn_script
-    global env
-
-    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
-        error "npnarray: PYTHON_EXE is not set, so the npn13G2 PCell cannot be drawn"
-    }
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    set output [file join [pwd] $npn_cell.gds]
-    set scratch [file join [pwd] npn13g2_scratch]
-    file delete -force $scratch
-    file mkdir $scratch
-    set draft [file join $scratch $npn_cell.gds]
-
-    # run the PCell script with its own temporary folder
-    # The kit's PCell library writes preprocessed modules under TMPDIR with fixed
-    # names, so runs sharing /tmp could read each other's files.
-    set failed [catch {
-        exec env KLAYOUT_PATH=$kit TMPDIR=$scratch PYTHONDONTWRITEBYTECODE=1 \
-            $env(PYTHON_EXE) $npn_script $draft $npn_cell
-    } reply]
-    set lines [split [string trim $reply] \n]
-    if {$failed} {
-        set reason [string trim [lindex $lines end]]
-    } elseif {$reply eq ""} {
-        set reason "it printed nothing"
-    } elseif {$reply ne "npn13g2.py: wrote $npn_cell to $draft"} {
-        set reason "it printed '[string trim [lindex $lines 0]]'"
-    } elseif {![file exists $draft]} {
-        set reason "it wrote no GDS"
-    }
-    if {[info exists reason]} {
-        file delete -force $scratch
-        error "npnarray: the npn13G2 PCell script failed: $reason"
-    }
-
-    # read it once a session, keeping its layers
-    if {$npn_cell ni [cellname list allcells]} {
-        file rename -force $draft $output
-        set readonly [gds readonly]
-        gds readonly true
-        set status [catch {gds read $output} message]
-        gds readonly $readonly
-        if {$status || $npn_cell ni [cellname list allcells]} {
-            file delete -force $output $scratch
-            error "npnarray: Magic could not read $output: $message"
-        }
-    }
-    file delete -force $scratch
-    return $npn_cell
+    danlay::kit_pcell npnarray $npn_cell npn13G2 33/0 {Nx=1 le=0.9u we=0.07u}
 }
 
 # Paint a substrate tap strip, its contacts 0.1 um inside, and Metal1 on top

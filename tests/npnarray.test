@@ -124,7 +124,7 @@ test python-1.3 {a Python step that exits cleanly and prints nothing} -body {
 
 test python-1.4 {a Python step that prints something else} -body {
     refuse_with PYTHON_EXE [auto_execok echo] {-ratio 8}
-} -match glob -result {npnarray: the npn13G2 PCell script failed: it printed '*npn13g2.py *'}
+} -match glob -result {npnarray: the npn13G2 PCell script failed: it printed '*pcell.py *'}
 
 test python-1.5 {PYTHON_EXE not set} -body {
     refuse_with PYTHON_EXE "" {-ratio 8}
@@ -137,7 +137,7 @@ test python-1.6 {a kit without the PCell library} -body {
 test python-1.7 {the device is read readonly from the script's GDS} -body {
     draw python_first -ratio 2 -dummies 0 -ring 0
     set file [cellname property danlay_npn13G2 GDS_FILE]
-    list [file tail $file] [file exists $file] [file exists [file join $work npn13g2_scratch]]
+    list [file tail $file] [file exists $file] [file exists [file join $work danlay_npn13G2_scratch]]
 } -result {danlay_npn13G2.gds 1 0}
 
 test python-1.8 {a failing script fails again once the device is in memory} -body {

@@ -1,7 +1,6 @@
 # TTD bias layout
 
 namespace eval ttd {
-    variable pcell_script [file join [file dirname [file dirname [file normalize [info script]]]] danlay pcell.py]
     # routing width, equal to a via stack's pad
     variable wire 0.4
 }
@@ -10,51 +9,10 @@ namespace eval ttd {
 # Magic's own rppd has no EXTBlock, so the PCell's GDS is read readonly and
 # written back unchanged.
 proc ttd::rppd_device {cell width length} {
-    variable pcell_script
-    global env
-
-    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
-        error "ttd_bias: PYTHON_EXE is not set, so the rppd PCell cannot be drawn"
-    }
     if {$cell in [cellname list allcells]} {
         error "ttd_bias: cell $cell exists already, so it would be drawn over"
     }
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    set output [file join [pwd] $cell.gds]
-    set scratch [file join [pwd] ${cell}_scratch]
-    file delete -force $scratch
-    file mkdir $scratch
-    set draft [file join $scratch $cell.gds]
-
-    # run the PCell script with its own temporary folder
-    set failed [catch {
-        exec env KLAYOUT_PATH=$kit TMPDIR=$scratch PYTHONDONTWRITEBYTECODE=1 \
-            $env(PYTHON_EXE) $pcell_script $draft $cell rppd 128/0 w=${width}u l=${length}u b=0
-    } reply]
-    set lines [split [string trim $reply] \n]
-    if {$failed} {
-        set reason [string trim [lindex $lines end]]
-    } elseif {$reply ne "pcell.py: wrote $cell to $draft"} {
-        set reason "it printed '[string trim [lindex $lines 0]]'"
-    } elseif {![file exists $draft]} {
-        set reason "it wrote no GDS"
-    }
-    if {[info exists reason]} {
-        file delete -force $scratch
-        error "ttd_bias: the rppd PCell script failed: $reason"
-    }
-
-    # read it, keeping its layers
-    file rename -force $draft $output
-    file delete -force $scratch
-    set readonly [gds readonly]
-    gds readonly true
-    set status [catch {gds read $output} message]
-    gds readonly $readonly
-    if {$status || $cell ni [cellname list allcells]} {
-        error "ttd_bias: Magic could not read $output: $message"
-    }
-    return $cell
+    danlay::kit_pcell ttd_bias $cell rppd 128/0 [list w=${width}u l=${length}u b=0]
 }
 
 # Return the bounding box of a cell

@@ -215,7 +215,7 @@ dummy devices with collector, base and emitter on the substrate net surrounds th
 ``-ring 1`` a ptap ring surrounds everything.
 
 The devices are the kit's KLayout PCell ``npn13G2`` from the library ``SG13_dev``, written to GDS by
-``danlay/npn13g2.py`` through ``klayout.db`` (run with ``$PYTHON_EXE``) and read into Magic after
+``danlay/pcell.py`` through ``klayout.db`` (run with ``$PYTHON_EXE``) and read into Magic after
 ``gds readonly true``. Their device layers in the GDS are therefore drawn by KLayout, not by Magic.
 The emitter is the kit's default (``Nx 1``, ``le 0.9u``, ``we 0.07u``), which matches the netlist
 line ``XQ1 a a vss vss npn13G2``.

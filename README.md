@@ -69,10 +69,10 @@ because the machine's default PDK is sky130A. The Makefile and `.ci/run` set bot
 
 The options, ports and smoke-cell figures of the last four are in `doc/primitives.rst`. The
 npn13G2 devices of `danlay::npnarray` are drawn by the kit's KLayout PCell library `SG13_dev`
-through `klayout.db` (the script `danlay/npn13g2.py`, run with `$PYTHON_EXE`) and read into Magic
+through `klayout.db` (the script `danlay/pcell.py`, run with `$PYTHON_EXE`) and read into Magic
 with `gds readonly true`, so their device layers in the GDS are written by KLayout, not by Magic.
-The rppd resistor of `ttd_bias` is drawn the same way from the kit's rppd PCell by
-`danlay/pcell.py`, because Magic writes its rppd without the EXTBlock layer (111/0).
+The rppd resistor of `ttd_bias` is drawn the same way from the kit's rppd PCell, because Magic
+writes its rppd without the EXTBlock layer (111/0).
 
 ## The caparray generator
 

@@ -164,6 +164,28 @@ proc danlay::place {cell instance x y} {
     select clear
 }
 
+# Return the bounding box of a cell
+proc danlay::bounds {cell} {
+    load $cell
+    select top cell
+    return [box values]
+}
+
+# Read the labels of a cell as name and box, the first of each name
+proc danlay::labels {cell} {
+    load $cell
+    select top cell
+    select area labels
+    set found [dict create]
+    foreach text [setlabel text] box [setlabel box] {
+        if {![dict exists $found $text]} {
+            dict set found $text $box
+        }
+    }
+    select clear
+    return $found
+}
+
 # Prepare build folders for a layout script and return the GDS folder
 # The seed is fixed so that the kit generator's cell names, and so the GDS, repeat.
 proc danlay::workspace {root} {

@@ -54,15 +54,11 @@ if {[catch {
 
     # Read the terminal labels of a kit device as a dict of name and centre
     proc device_terminals {device} {
-        load $device
-        select top cell
-        select area labels
         set terminals [dict create]
-        foreach text [setlabel text] box [setlabel box] {
+        dict for {text box} [danlay::labels $device] {
             lassign $box x1 y1 x2 y2
             dict set terminals [string tolower $text] [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         }
-        select clear
         return $terminals
     }
 

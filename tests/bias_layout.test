@@ -53,7 +53,7 @@ proc layer_box {cell layer} {
 
 # List the labels that a cell itself holds as name, layer and box
 proc ports {cell} {
-    set boxes [ttd::labels $cell]
+    set boxes [danlay::labels $cell]
     select top cell
     select area labels
     set found {}
@@ -128,7 +128,7 @@ test bias-1.1 {the cell's ports: supplies on Metal4 rails, pb on Metal4 at the r
 } -result {{vdd vss pb} {{pb metal4 1 0} {vdd metal4 1 1} {vss metal4 1 1}}}
 
 test bias-1.2 {the cell fits in 66 um by 60 um} -body {
-    lassign [dict get [ttd::labels ttd_bias] vdd] - - - top
+    lassign [dict get [danlay::labels ttd_bias] vdd] - - - top
     load ttd_bias
     select top cell
     lassign [box values] x1 y1 x2 y2

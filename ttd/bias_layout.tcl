@@ -15,28 +15,6 @@ proc ttd::rppd_device {cell width length} {
     danlay::kit_pcell ttd_bias $cell rppd 128/0 [list w=${width}u l=${length}u b=0]
 }
 
-# Return the bounding box of a cell
-proc ttd::bounds {cell} {
-    load $cell
-    select top cell
-    return [box values]
-}
-
-# Read the labels of a cell as name and box, the first of each name
-proc ttd::labels {cell} {
-    load $cell
-    select top cell
-    select area labels
-    set found [dict create]
-    foreach text [setlabel text] box [setlabel box] {
-        if {![dict exists $found $text]} {
-            dict set found $text $box
-        }
-    }
-    select clear
-    return $found
-}
-
 # Map a point of a placed cell into the parent
 # A transform is {orientation x y}, with Magic's orientations 0, 90, 180, v and h.
 proc ttd::at {transform x y} {
@@ -140,12 +118,12 @@ proc ttd::bias {cell} {
     set start_n [danlay::device ttd_bias sg13_lv_nmos {w 4 l 0.5 nf 2 topc 1 botc 0
         guard 0 viasrc 0 viadrn 0 viagate 0}]
     foreach block {npn pm_low pm_high load pair tail} {
-        set labels($block) [ttd::labels ${cell}_$block]
-        set box($block) [ttd::bounds ${cell}_$block]
+        set labels($block) [danlay::labels ${cell}_$block]
+        set box($block) [danlay::bounds ${cell}_$block]
     }
     foreach block [list $start_p $start_n] {
-        set labels($block) [ttd::labels $block]
-        set box($block) [ttd::bounds $block]
+        set labels($block) [danlay::labels $block]
+        set box($block) [danlay::bounds $block]
     }
     set width 0
     foreach block {load pair tail} {

@@ -69,20 +69,21 @@ proc danlay::caparray_plan {arguments} {
     dict set plan cols $cols
     dict set plan rows $rows
 
-    # tile pitch, with room for one gate track a row beside the switch
-    set pitch [expr {$side + 3.28}]
+    # tile pitch on the 10 nm grid, with room for one gate track a row beside the switch
+    # The finger and track counts take the same 1e-6 tolerance, because a limit that
+    # lands exactly on a whole count comes out of the floating-point sum just below it.
+    set pitch [expr {ceil(($side + 3.28) * 100.0 - 1e-6) / 100.0}]
     if {$switch != 0} {
         set finger_max [expr {floor(($pitch - 1.645) * 200.0 + 1e-6) / 200.0}]
         if {$finger > $finger_max} {
             error "caparray: a [format %.2f $side] um unit leaves room for switch fingers up to $finger_max um, so -switch must be at most [expr {2 * $finger_max}] um, got $switch um"
         }
-        set tracks_room [expr {$pitch / 2.0 - 0.9}]
-        set tracks [expr {int(floor($tracks_room / 0.48))}]
+        set tracks [expr {int(floor(($pitch / 2.0 - 0.9) / 0.48 + 1e-6))}]
         if {$rows > $tracks} {
             error "caparray: $rows rows of switches need $rows gate tracks a column, but a [format %.2f $side] um unit leaves room for $tracks; raise -cols"
         }
     }
-    dict set plan pitch [expr {ceil($pitch * 100.0 - 1e-6) / 100.0}]
+    dict set plan pitch $pitch
     return $plan
 }
 
@@ -132,9 +133,12 @@ proc danlay::caparray {cell args} {
     set width [expr {$columns * $pitch}]
     set height [expr {$lines * $pitch}]
 
-    # units
+    # units, and dummies where there is a ring
+    # Without dummies an empty tile holds nothing, because there is no ring net to
+    # tie its plates to and a floating unit would be one device too many in LVS.
     for {set column 0} {$column < $columns} {incr column} {
         for {set line 0} {$line < $lines} {incr line} {
+            if {!$ring && ![dict exists $active $column,$line]} continue
             set x [expr {($column + 0.5) * $pitch}]
             set y [expr {($line + 0.5) * $pitch}]
             danlay::place $unit c${column}_$line $x $y
@@ -295,4 +299,23 @@ proc danlay::caparray_switches {plan device active ring columns lines} {
     danlay::rect m1 0.1 $first 0.4 $last
     danlay::rect m1 [expr {$width - 0.4}] $first [expr {$width - 0.1}] $last
     danlay::pin vss m1 0.1 $first 0.4 [expr {$first + 0.3}] [expr {$n + 2}]
+
+    # metal5 shield on the tile boundaries when there is no ring, tied to the rails
+    # Each open unit plate floats, so without it a unit's step grows with the number
+    # of its active neighbours.
+    if {!$ring} {
+        set height [expr {$lines * $pitch}]
+        for {set column 1} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch}]
+            danlay::rect m5 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
+            for {set line 0} {$line < $lines} {incr line} {
+                danlay::via_stack $x [expr {($line + 0.5) * $pitch + ($rail_low + $rail_high) / 2.0}]
+            }
+        }
+        for {set line 1} {$line < $lines} {incr line} {
+            set y [expr {$line * $pitch}]
+            danlay::rect m5 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}]
+            danlay::via_stack [expr {$width - 0.25}] $y
+        }
+    }
 }

@@ -1,7 +1,6 @@
 # danlay shared helpers
 
 namespace eval danlay {
-    variable grid_nm 5
     variable messages {}
     variable pcell_script [file join [file dirname [file normalize [info script]]] pcell.py]
 }

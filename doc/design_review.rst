@@ -12,8 +12,10 @@ NMOS-only topology (``doc/ttd_topology.rst``), held on the proposed cell before 
 The reviewer read the plan, the locked specification and a description of the proposed cell, and
 ran no simulation.
 
-The status is given as of issue 4, which built the guard-ring, MOS pair, mirror and npn13G2 array
-generators with their smoke cells, the guard-ring check ``checks/guard_ring.tcl``, and the layouts
+Rows C1 to C6 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
+a mutation run of the option and sizing checks, and from the limit cases and cells it added. The
+status is given as of issue 8, which repaired them. Issue 4 built the guard-ring, MOS pair, mirror
+and npn13G2 array generators with their smoke cells, the guard-ring check ``checks/guard_ring.tcl``, and the layouts
 of the TTD's pairs and bias. Issue 3 built the TTD schematic ``ttd/ttd.spice`` with its bias,
 the topology study and every testbench but the Verilog-A comparison, and signed the cell off at
 schematic level in ``signoff/ttd.toml``. Issue 2 built the flow skeleton, ``ttd/sizing.tcl``,
@@ -225,6 +227,62 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        against 12 ps. Its effect on the delay below 50 MHz is under 0.1 %.
      - ``make studies`` (``ttd/studies/switch.sp``) and ``doc/ttd_capbank.rst``.
      - open: the sizing rule of issue 2 is not met
+   * - C1
+     - Without dummies every empty tile of a grid that ``-n`` does not fill held a unit with both
+       plates open, so LVS found one cap_cmim more than the netlist.
+     - serious
+     - Without dummies an empty tile holds nothing, because there is no net to tie its plates to.
+       With dummies it holds a tied unit inside the ring, as before.
+     - ``smoke_cap_empty`` and ``smoke_cap_empty_sw`` (DRC, LVS and ``*_unit_match`` in
+       ``signoff/primitives.toml``). ``tests/caparray.test`` empty-1.1 to 1.4.
+     - closed
+   * - C2
+     - Where (pitch/2 − 0.9 µm)/0.48 µm is a whole number k, the track count was rounded down with
+       no tolerance and a column of k switched rows was refused (sides 7.16, 8.12, 9.08, 10.04,
+       11.00, 12.92 and 29.24 µm).
+     - minor
+     - The count takes the same 1e-6 tolerance as the finger limit, and the pitch is rounded to
+       the 10 nm grid before either is computed.
+     - ``smoke_cap_tracks`` (nine tracks in one column, DRC clean). ``tests/caparray.test``
+       tracks-1.5 to 1.8 and pitch-1.1 to 1.3, on every side from 2 to 30 µm.
+     - closed
+   * - C3
+     - The pitch rounding, the ``>=`` and ``<=`` of the C_0 and R_in windows, ``c0_inside`` and the
+       "needs a value" message could each be changed with both suites passing.
+     - minor
+     - Cases at exactly each bound of ``danlay::caparray`` and ``ttd/sizing.tcl``, with the bound
+       computed from the script's own procedures.
+     - ``tests/caparray.test`` and ``tests/sizing.test``. Each case was checked against the
+       single-token change it guards, applied to a copy.
+     - closed
+   * - C4
+     - ``danlay.tcl`` declared a grid variable that nothing read.
+     - minor
+     - Removed. ``danlay::check_grid`` keeps its 5 nm default.
+     - the suites of every generator
+     - closed
+   * - C5
+     - In a switched array without dummies every open unit plate floats and couples to its
+       neighbours, so a unit's step grew with the number of its active neighbours. In
+       ``smoke_cap_empty_sw`` the units were 1.29 % apart at ff_hot, in the primitives run of
+       2026-12-20 before the fix.
+     - minor
+     - A Metal5 shield on the tile boundaries, tied to the switch rails by via stacks.
+     - ``cap_empty_sw_unit_match``, 0.40 % at ff_hot in the primitives run after the fix.
+       ``tests/caparray.test`` empty-1.5 and 1.6.
+     - closed
+   * - C6
+     - ``ttd/sizing.tcl`` checks delay_full_min and flatness_max once solved for R_in and once for
+       C_0, and at some inputs the two forms land one ulp apart. With ``-c0_ff 2000`` and R_in
+       exactly at ss_cold's flatness bound, the flatness row fails although the script's own
+       group-delay change is 4.9999999999999867 %.
+     - minor
+     - None. Judging on either form leaves an input given in the other form one ulp off, and a
+       tolerance would hide the ``>=`` and ``<=`` that the exact-bound cases guard. The error is
+       about 1e-16 of the value and only ever rejects.
+     - ``tests/sizing.test`` sizing-2.13 to 2.19 use inputs where both forms meet, and print the
+       bounds each input meets.
+     - open, accepted
    * - T1
      - With M1's current set by a source, a four times wider M1 raises g_m1 only as its
        inversion level falls and adds its capacitance, so ``wide_input_device`` raises the delay

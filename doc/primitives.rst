@@ -293,7 +293,11 @@ Each generator is drawn at three or more parameter sets by ``smoke/layout.tcl``.
 listed with hand-written netlists in ``signoff/primitives.toml``, which also holds each family's
 own row on the extracted RC netlist at tt, ss_cold and ff_hot. Every cell passes DRC, LVS and RC
 extraction in that run. The figures below are from ``signoff run signoff/primitives.toml`` at the
-commit that added the two-row source pair (issue 4).
+commit that added the two-row source pair (issue 4), and those of the caparray cells from the run
+of 2026-12-20 that added the limit cells (issue 8).
+
+The caparray rows read the capacitance from the common plate to each unit plate, or for a switched
+array the step that each closed switch adds, and take the largest distance from the mean.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +306,42 @@ commit that added the two-row source pair (issue 4).
      - what it is
      - row
      - worst
+   * - ``smoke_cap4``
+     - four 50 fF units in two columns, dummies
+     - unit error at most 1 %
+     - below 1e-10 % (the four units are mirror images)
+   * - ``smoke_cap10sw``
+     - ten switched 50 fF units in five columns, dummies
+     - as above
+     - 0.16 % (ff_hot)
+   * - ``smoke_cap16``
+     - sixteen 25 fF units in four columns, dummies
+     - as above
+     - 0.14 % (ff_hot)
+   * - ``smoke_cap_tracks``
+     - nine switched 7.16 µm units in one column, every gate track used, dummies
+     - as above
+     - 0.18 % (ff_hot)
+   * - ``smoke_cap_empty``
+     - fifteen 8.84 µm units in a 4×4 grid without dummies, one tile empty
+     - as above
+     - 0.056 % (ff_hot)
+   * - ``smoke_cap_empty_sw``
+     - five switched 25 fF units in a 3×2 grid without dummies, one tile empty
+     - as above
+     - 0.40 % (ff_hot)
+   * - ``smoke_cap_wide``
+     - the widest switch (7.27 µm) under a 2 µm unit
+     - none
+     -
+   * - ``smoke_cap_narrow``
+     - two 50 fF units with the narrowest switch (1.2 µm)
+     - none
+     -
+   * - ``smoke_cap_rows``
+     - three rows of switches under 2 µm units in one column
+     - none
+     -
    * - ``smoke_guard_p``
      - ptap ring, Metal1, around one NMOS
      - none

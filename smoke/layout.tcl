@@ -9,9 +9,9 @@ package require danlay
 if {[catch {
     set output [danlay::workspace $root]
 
-    # three parameter sets of each generator, and the caparray switch limits: the
-    # widest switch under the smallest unit, the narrowest switch, and the most
-    # gate tracks a column holds
+    # three parameter sets of each generator, and the caparray limits: the widest
+    # switch under the smallest unit, the narrowest switch, a column that uses every
+    # gate track its pitch has room for, and grids without dummies that leave a tile empty
     # The MOS pairs are the TTD's input pair M1/M2, cascode pair M5/M6 and source
     # pair M7/M8, the last both in one row and in the two ringed rows that fit the
     # TTD cell, and the mirrors its PTAT copies XM1/XM2/XM9 and tail mirror
@@ -24,6 +24,9 @@ if {[catch {
         smoke_cap_wide   caparray {-side 2 -n 1 -switch 7.27}
         smoke_cap_narrow caparray {-unit_ff 50 -n 2 -cols 2 -switch 1.2}
         smoke_cap_rows   caparray {-side 2 -n 3 -cols 1 -switch 1.2}
+        smoke_cap_tracks caparray {-side 7.16 -n 9 -cols 1 -switch 1.2}
+        smoke_cap_empty  caparray {-side 8.84 -n 15 -cols 0 -dummies 0}
+        smoke_cap_empty_sw caparray {-unit_ff 25 -n 5 -cols 3 -switch 1.2 -dummies 0}
         smoke_npn8       npnarray {-ratio 8}
         smoke_npn2       npnarray {-ratio 2 -dummies 0 -ring 0}
         smoke_npn24      npnarray {-ratio 24 -ring 0}

@@ -53,10 +53,27 @@ proc draw {cell args} {
     return $result
 }
 
-# Count the gate tracks a column has room for at the planned pitch
-proc tracks {args} {
-    set pitch [dict get [danlay::caparray_plan $args] pitch]
-    expr {int(floor(($pitch / 2.0 - 0.9) / 0.48))}
+# Count the gate tracks a column has room for, (pitch/2 - 0.9)/0.48 rounded down,
+# in whole 10 nm steps so that no rounding enters
+proc hand_tracks {side} {
+    set pitch [expr {round($side * 100) + 328}]
+    expr {($pitch - 180) / 96}
+}
+
+# List the paint layers of a cell in a 40 nm square around a point
+proc paint_at {cell x y} {
+    load $cell
+    box values [expr {$x - 0.02}]um [expr {$y - 0.02}]um [expr {$x + 0.02}]um [expr {$y + 0.02}]um
+    select area
+    set layers [lindex [what -list] 0]
+    select clear
+    lsort $layers
+}
+
+# List the instances of a drawn cell
+proc instances {cell} {
+    load $cell
+    lsort [instance list children]
 }
 
 # Solve 1.5 s^2 + 0.16 s = C for the unit side, rounded to 10 nm
@@ -199,32 +216,160 @@ test switch-1.8 {switch just too wide for a 2 um unit} -body {
     refuse {-side 2 -switch 7.28}
 } -match glob -result {*3.635 um*-switch must be at most 7.27*7.28*}
 
+test switch-1.9 {-switch with a finger on the 5 nm grid just above 0.6 um} -body {
+    dict get [danlay::caparray_plan {-switch 1.21}] finger
+} -result 0.605
+
 # Gate tracks
 # Each test returns the track count first, so the pattern can match it again
 # in the ports or the message.
 puts "caparray: gate tracks"
 
 test tracks-1.1 {as many rows as tracks under 2 um units draw} -body {
-    set count [tracks -side 2]
+    set count [hand_tracks 2]
     set ports [dict get [draw tracks_small -side 2 -switch 4 -n $count -cols 1] ports]
     list $count [expr {[llength $ports] - 2}]
 } -match regexp -result {^([1-9]\d*) \1$}
 
 test tracks-1.2 {one row more than the tracks under 2 um units fails} -body {
-    set count [tracks -side 2]
+    set count [hand_tracks 2]
     list $count [refuse [list -side 2 -switch 4 -n [expr {$count + 1}] -cols 1]]
 } -match regexp -result {^(\d+) \{.*room for \1\y.*-cols.*\}$}
 
 test tracks-1.3 {as many rows as tracks under 50 fF units draw} -body {
-    set count [tracks -unit_ff 50]
+    set count [hand_tracks 5.72]
     set ports [dict get [draw tracks_large -unit_ff 50 -switch 4 -n $count -cols 1] ports]
     list $count [expr {[llength $ports] - 2}]
 } -match regexp -result {^([1-9]\d*) \1$}
 
 test tracks-1.4 {one row more than the tracks under 50 fF units fails} -body {
-    set count [tracks -unit_ff 50]
+    set count [hand_tracks 5.72]
     list $count [refuse [list -unit_ff 50 -switch 4 -n [expr {$count + 1}] -cols 1]]
 } -match regexp -result {^(\d+) \{.*room for \1\y.*-cols.*\}$}
+
+# A whole track count lands exactly on the limit, and must not lose a track to rounding.
+test tracks-1.5 {nine rows under 7.16 um units, exactly nine tracks, draw} -body {
+    set ports [dict get [draw tracks_whole -side 7.16 -n 9 -cols 1 -switch 1.2] ports]
+    list [hand_tracks 7.16] [expr {[llength $ports] - 2}]
+} -result {9 9}
+
+test tracks-1.6 {ten rows under 7.16 um units fail} -body {
+    refuse {-side 7.16 -n 10 -cols 1 -switch 1.2}
+} -match glob -result {*10 rows*room for 9;*}
+
+test tracks-1.7 {every side whose track limit is a whole number} -body {
+    set found {}
+    foreach side {7.16 8.12 9.08 10.04 11.00 12.92 29.24} {
+        set count [hand_tracks $side]
+        if {![catch {danlay::caparray_plan [list -side $side -n $count -cols 1 -switch 1.2]}]} {
+            lappend found $side $count
+        }
+    }
+    set found
+} -result {7.16 9 8.12 10 9.08 11 10.04 12 11.00 13 12.92 15 29.24 32}
+
+test tracks-1.8 {the track count on every side from 2 to 30 um} -body {
+    set wrong {}
+    for {set step 200} {$step <= 3000} {incr step} {
+        set side [format %.2f [expr {$step / 100.0}]]
+        set count [hand_tracks $side]
+        set fits [expr {![catch {danlay::caparray_plan [list -side $side -n $count -cols 1 -switch 1.2]}]}]
+        set over [catch {danlay::caparray_plan [list -side $side -n [expr {$count + 1}] -cols 1 -switch 1.2]} message]
+        if {!$fits || !$over || ![string match "*room for $count;*" $message]} {
+            lappend wrong $side
+        }
+    }
+    set wrong
+} -result {}
+
+# Tile pitch
+puts "caparray: tile pitch"
+
+test pitch-1.1 {a 5.72 um unit gives a 9 um pitch} -body {
+    set pitch [dict get [danlay::caparray_plan {-side 5.72}] pitch]
+    list $pitch [expr {$pitch == 9.0}]
+} -result {9.0 1}
+
+test pitch-1.2 {the pitch is the side plus 3.28 um on every side from 2 to 30 um} -body {
+    set wrong {}
+    for {set step 200} {$step <= 3000} {incr step} {
+        set side [format %.2f [expr {$step / 100.0}]]
+        set pitch [dict get [danlay::caparray_plan [list -side $side]] pitch]
+        if {$pitch != ($step + 328) / 100.0} {
+            lappend wrong $side $pitch
+        }
+    }
+    set wrong
+} -result {}
+
+test pitch-1.3 {the returned pitch matches the plan} -body {
+    dict get [draw pitch_drawn -side 5.72 -n 1] pitch
+} -result 9.0
+
+# Empty tiles
+# Without dummies an empty tile holds no unit, because nothing would tie its plates.
+puts "caparray: empty tiles"
+
+test empty-1.1 {fifteen units in four columns without dummies, one tile left empty} -body {
+    set result [draw empty_15 -side 8.84 -n 15 -cols 0 -dummies 0]
+    set cells [instances empty_15]
+    list [llength $cells] [expr {"c3_3" in $cells}] [llength [dict get $result ports]]
+} -result {15 0 16}
+
+test empty-1.2 {with dummies the empty tile holds a tied unit inside the ring} -body {
+    draw empty_15_ring -side 8.84 -n 15 -cols 0
+    set cells [instances empty_15_ring]
+    list [llength $cells] [expr {"c4_4" in $cells}]
+} -result {36 1}
+
+test empty-1.3 {switched units without dummies, one tile left empty} -body {
+    draw empty_sw -unit_ff 25 -n 5 -cols 3 -switch 1.2 -dummies 0
+    set cells [instances empty_sw]
+    list [llength [lsearch -all -glob $cells c*]] [llength [lsearch -all -glob $cells sw*]] \
+        [expr {"c2_1" in $cells}]
+} -result {5 5 0}
+
+test empty-1.5 {switched units without dummies have a metal5 shield on the tile boundaries} -body {
+    set pitch [dict get [danlay::caparray_plan {-unit_ff 25 -switch 1.2}] pitch]
+    list [expr {"metal5" in [paint_at empty_sw $pitch 2.0]}] \
+        [expr {"metal5" in [paint_at empty_sw [expr {2.5 * $pitch}] $pitch]}]
+} -result {1 1}
+
+test empty-1.6 {passive units without dummies have no shield, having no vss} -body {
+    set pitch [dict get [danlay::caparray_plan {-side 8.84}] pitch]
+    paint_at empty_15 $pitch [expr {$pitch / 2.0 + 8.84 / 2.0 + 0.8}]
+} -result {}
+
+test empty-1.4 {a full grid without dummies holds exactly the units} -body {
+    draw empty_none -n 4 -cols 2 -dummies 0
+    llength [instances empty_none]
+} -result 4
+
+# Column limits
+puts "caparray: column limits"
+
+test cols-1.1 {-cols equal to -n is one row} -body {
+    set plan [danlay::caparray_plan {-n 4 -cols 4}]
+    list [dict get $plan cols] [dict get $plan rows]
+} -result {4 1}
+
+test cols-1.2 {-cols 64 with 64 units} -body {
+    set plan [danlay::caparray_plan {-n 64 -cols 64}]
+    list [dict get $plan cols] [dict get $plan rows]
+} -result {64 1}
+
+test cols-1.3 {-cols 65 is out of range} -body {
+    refuse {-n 64 -cols 65}
+} -match glob -result {*-cols * 0 to 64*65*}
+
+test cols-1.4 {-cols -1 is out of range} -body {
+    refuse {-cols -1}
+} -match glob -result {*-cols * 0 to 64*-1*}
+
+test cols-1.5 {-cols 0 picks the square root, rounded up} -body {
+    set plan [danlay::caparray_plan {-n 10}]
+    list [dict get $plan cols] [dict get $plan rows]
+} -result {4 3}
 
 # Option parsing
 puts "caparray: option parsing"

@@ -57,6 +57,55 @@ proc number {value} {
     format %.9g $value
 }
 
+# Size every corner in this process, as the script does
+proc window_rows {arguments} {
+    set options [sizing::parse_options $arguments]
+    if {[dict exists $options side_um]} {
+        set side [dict get $options side_um]
+    } else {
+        set side [sizing::solve_side_um [dict get $options unit_ff]]
+    }
+    set rows {}
+    foreach corner [dict keys $sizing::corners] {
+        dict set rows $corner [sizing::corner_window $options $side $corner]
+    }
+    return $rows
+}
+
+# Read one bound back as text that parses to the identical double
+proc exact_bound {arguments corner key} {
+    format %.17g [dict get [window_rows $arguments] $corner $key]
+}
+
+# List every bound that the request meets exactly
+proc tied {arguments} {
+    set found {}
+    dict for {corner row} [window_rows $arguments] {
+        foreach {key quantity} {
+            rin_step_min rin  rin_step_max rin  rin_full_min rin  rin_flat_max rin
+            c0_low c0  c0_high c0  c0_min c0
+        } {
+            if {[dict get $row $quantity] == [dict get $row $key]} {
+                lappend found $corner.$key
+            }
+        }
+    }
+    return $found
+}
+
+# Run a request at one bound and read the verdict of one corner
+proc at_bound {corner arguments} {
+    lassign [run {*}$arguments] status out errors
+    list $status [outside $out] $errors [field $out $corner.rin_inside] \
+        [field $out $corner.c0_inside] [tied $arguments]
+}
+
+# Run a request that lacks a value and read the first error line
+proc missing_value {arguments} {
+    lassign [run {*}$arguments] status out errors
+    list $status [expr {$out eq ""}] [lindex [split $errors \n] 0]
+}
+
 # Hand calculation
 # Unit of side 5.72 um, CJ 1.5 fF/um^2 scaled by the cap corner, CJSW 0.04 fF/um.
 proc hand_unit {scale} {
@@ -287,6 +336,44 @@ test sizing-2.12 {C_0 maximum: just above the bound fails at the slow corners} -
     lassign [run -rin 300 -c0_ff [number [expr {$bound * 1.001}]]] status out
     list $status [outside $out] [field $out ss_hot.c0_inside] [field $out tt.c0_inside]
 } -result {1 {ss_cold flatness_max ss_hot flatness_max} no yes}
+
+# Bounds, exactly at the bound
+# The script checks each delay_full_min and flatness_max bound twice, once solved for R_in
+# and once for C_0, and at some inputs the two forms land one ulp apart (with -c0_ff 2000,
+# R_in equal to rin_flat_max fails flatness_max). The inputs here are picked where both
+# forms meet exactly, as the last field of each result shows.
+puts "running the cases at exactly each bound"
+
+test sizing-2.13 {C_0 exactly at the ff_cold minimum passes} -body {
+    at_bound ff_cold [list -rin 150 -c0_ff [exact_bound {-rin 150} ff_cold c0_low]]
+} -result {0 {} {} yes yes {ff_cold.rin_full_min ff_cold.c0_low ff_cold.c0_min ff_hot.rin_full_min ff_hot.c0_low ff_hot.c0_min}}
+
+test sizing-2.14 {R_in exactly at the ss_cold maximum passes} -body {
+    at_bound ss_cold [list -rin [exact_bound {} ss_cold rin_max]]
+} -result {0 {} {} yes yes {ss_cold.rin_step_max ss_hot.rin_step_max}}
+
+test sizing-2.15 {R_in exactly at the step_min bound passes} -body {
+    at_bound ff_cold [list -rin [exact_bound {} ff_cold rin_step_min]]
+} -result {0 {} {} yes yes {ff_cold.rin_step_min ff_hot.rin_step_min}}
+
+test sizing-2.16 {R_in exactly at the delay_full_min bound passes} -body {
+    at_bound ff_cold [list -c0_ff 100 -rin [exact_bound {-c0_ff 100} ff_cold rin_full_min]]
+} -result {0 {} {} yes yes {ff_cold.rin_full_min ff_cold.c0_low ff_cold.c0_min ff_hot.rin_full_min ff_hot.c0_low ff_hot.c0_min}}
+
+test sizing-2.17 {C_0 exactly at the flatness_max bound passes} -body {
+    at_bound ss_cold [list -rin 300 -c0_ff [exact_bound {-rin 300} ss_cold c0_high]]
+} -result {0 {} {} yes yes {ss_cold.rin_flat_max ss_cold.c0_high ss_hot.rin_flat_max ss_hot.c0_high}}
+
+test sizing-2.18 {R_in exactly at the flatness_max bound passes} -body {
+    at_bound ss_cold [list -c0_ff 2500 -rin [exact_bound {-c0_ff 2500} ss_cold rin_flat_max]]
+} -result {0 {} {} yes yes {ss_cold.rin_flat_max ss_cold.c0_high ss_hot.rin_flat_max ss_hot.c0_high}}
+
+test sizing-2.19 {C_0 of zero sits on the zero floor of every C_0 window} -body {
+    set arguments {-rin 245 -c0_ff 0}
+    lassign [run {*}$arguments] status out
+    list $status [outside $out] [field $out tt.c0_inside] [field $out tt.c0_min_ff] \
+        [field $out c0_min_ff] [tied $arguments]
+} -result {0 {} yes 0.00 0.00 {tt.c0_min ss_cold.c0_min ss_hot.c0_min ff_cold.c0_min ff_hot.c0_min}}
 
 # Worst-corner picks in both orders
 test sizing-3.1 {tightest maximum first} -body {
@@ -686,6 +773,56 @@ test sizing-6.23 {pc capacitor limits are inclusive} -body {
         [field $large_out pcdec]
 } -result {1 1 {sg13_lv_pmos 0.15 0.13 1} {sg13_lv_pmos 10000 10 1000}}
 
+# Input limits, exactly at each end
+puts "running the input limit cases"
+
+test sizing-6.24 {R_in limits are inclusive, as one number and in a corner dict} -body {
+    set low [format %.17g $sizing::rin_least]
+    set high [format %.17g $sizing::value_max]
+    lassign [run -rin $low] low_status low_out
+    lassign [run -rin $high] high_status high_out
+    lassign [run -rin [list tt $low ss_cold $high ss_hot 245 ff_cold 245 ff_hot 245]] \
+        dict_status dict_out
+    list [expr {$low_status in {0 1}}] [field $low_out tt.rin_ohm] \
+        [expr {$high_status in {0 1}}] [field $high_out ff_hot.rin_ohm] \
+        [expr {$dict_status in {0 1}}] [field $dict_out tt.rin_ohm] [field $dict_out ss_cold.rin_ohm]
+} -result {1 1 1 1e+06 1 1 1e+06}
+
+test sizing-6.25 {bias limits are inclusive in a corner dict} -body {
+    lassign $sizing::bias_range_ua low high
+    set values [list tt $low ss_cold $high ss_hot 214 ff_cold 214 ff_hot 214]
+    lassign [run -bias_ua $values] status out
+    list [expr {$status in {0 1}}] [field $out tt.bias_ua] [field $out ss_cold.bias_ua]
+} -result {1 1.00 1500.00}
+
+test sizing-6.26 {C_0 and C_res limits are inclusive} -body {
+    set high [format %.17g $sizing::value_max]
+    lassign [run -c0_ff $high] c0_status c0_out
+    lassign [run -cres_ff 0] bare_status bare_out
+    lassign [run -cres_ff $high] full_status full_out
+    list [expr {$c0_status in {0 1}}] [field $c0_out c0_source] \
+        [expr {$bare_status in {0 1}}] [field $bare_out tt.cres_ff] \
+        [expr {$full_status in {0 1}}] [field $full_out tt.cres_ff]
+} -result {1 option 1 0.000 1 1000000.000}
+
+test sizing-6.27 {unit capacitance limits are inclusive} -body {
+    set low [format %.17g [sizing::unit_cap_ff $sizing::side_min_um typ]]
+    set high [format %.17g [sizing::unit_cap_ff $sizing::side_max_um typ]]
+    lassign [run -unit_ff $low] low_status low_out
+    lassign [run -unit_ff $high] high_status high_out
+    list [expr {$low_status in {0 1}}] [field $low_out side_um] \
+        [expr {$high_status in {0 1}}] [field $high_out side_um]
+} -result {1 2.00 1 30.00}
+
+# No case can sit on the grid tolerance of 1e-6 step, because an accepted side lies a
+# whole multiple of 2^-45 step from the grid and 1e-6 is not such a multiple.
+test sizing-6.28 {side limits are inclusive and on the grid} -body {
+    lassign [run -side_um [format %.17g $sizing::side_min_um]] low_status low_out
+    lassign [run -side_um [format %.17g $sizing::side_max_um]] high_status high_out
+    list [expr {$low_status in {0 1}}] [field $low_out side_um] [field $low_out unit_typ_ff] \
+        [expr {$high_status in {0 1}}] [field $high_out side_um] [field $high_out unit_typ_ff]
+} -result {1 2.00 6.320 1 30.00 1354.800}
+
 set index 0
 foreach {name arguments option} {
     "unknown device type"                {-m1 {sg13_hv_nmos 80 0.3 20}}     -m1
@@ -848,6 +985,23 @@ test sizing-9.5 {a row without max fails} -body {
 test sizing-9.6 {a garbled bound fails} -body {
     row_bounds "\[\[spec\]\]\nname = \"c0_model\"\nmin = 3O8.2\nmax = 376.7\n" c0_model
 } -returnCodes error -result {row c0_model has a bound "3O8.2" that is not a number}
+
+# Missing values, named as such
+puts "running the missing value cases"
+
+set index 0
+foreach {arguments option} {
+    {-rin}                 -rin
+    {-rin -c0_ff 330}      -rin
+    {-c0_ff 330 -side_um}  -side_um
+    {-m5}                  -m5
+    {-pcdec}               -pcdec
+} {
+    incr index
+    test sizing-10.$index "usage error: $option without a value says so" \
+        -body [list missing_value $arguments] \
+        -result [list 2 1 "sizing: $option needs a value. [sizing::allowed $option]"]
+}
 
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests

@@ -1,0 +1,13 @@
+* Smoke cell: five switched 25 fF units in a 3 x 2 grid without dummies
+.subckt smoke_cap_empty_sw com b0 b1 b2 b3 b4 vss
+XC0 com n0 cap_cmim w=4.03u l=4.03u
+XM0 n0 b0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XC1 com n1 cap_cmim w=4.03u l=4.03u
+XM1 n1 b1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XC2 com n2 cap_cmim w=4.03u l=4.03u
+XM2 n2 b2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XC3 com n3 cap_cmim w=4.03u l=4.03u
+XM3 n3 b3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XC4 com n4 cap_cmim w=4.03u l=4.03u
+XM4 n4 b4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+.ends

@@ -89,8 +89,8 @@ kit replaces an illegal size by a legal one and only prints a message.
 | `-unit_ff` | 50 | 6.32 to 1351 | unit value, from the model card (1.5 fF/µm² and 0.04 fF/µm) |
 | `-side` | 0 | 2 to 30 µm, 10 nm grid | unit side, overrides `-unit_ff` when not 0 |
 | `-n` | 1 | 1 to 64 | active units |
-| `-cols` | 0 | 1 to `-n` | columns of active units, 0 for the nearest square; with switches a column holds at most (pitch/2 − 0.9 µm)/0.48 µm rows of gate tracks |
-| `-dummies` | 1 | 0 or 1 | ring of dummy units with a grounded Metal5 shield |
+| `-cols` | 0 | 0, or 1 to `-n` | columns of active units, 0 for the nearest square; with switches a column holds at most (pitch/2 − 0.9 µm)/0.48 µm rows of gate tracks, a whole number included |
+| `-dummies` | 1 | 0 or 1 | ring of dummy units |
 | `-switch` | 0 | 0, or 1.2 to 8 µm | width of an NMOS switch under each unit, two fingers on a shared drain; a finger may be at most the tile pitch less 1.645 µm |
 | `-common` | `com` | net name | name of the common-plate port |
 
@@ -99,7 +99,12 @@ smaller than the Metal5 bottom plate, so the input node gets the lower parasitic
 the bottom plate's parasitic only adds to the off-state residue in series with the unit. The top
 plates are joined by a TopMetal1 mesh, and every unit gets the same TopMetal1 cover over its plate
 margin (a strap to an active neighbour or a stub). A grounded Metal5 line on every tile boundary
-keeps the unit plates from coupling to each other, so every unit sees the same surroundings.
+keeps the unit plates from coupling to each other, so every unit sees the same surroundings. The
+shield is tied to the dummy ring, or to the switch rails in a switched array without dummies. A
+passive array without dummies has no `vss` and so no shield.
+
+When `-n` does not fill the last row, the empty tiles hold tied dummy units inside the ring. Without
+dummies they hold nothing, because there is no net to tie their plates to.
 
 | port | layer | present | function |
 |---|---|---|---|

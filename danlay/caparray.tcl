@@ -238,8 +238,11 @@ proc danlay::caparray {cell args} {
 proc danlay::caparray_switches {plan device active ring columns lines} {
     dict with plan {}
     set width [expr {$columns * $pitch}]
+    # Snap the rail and gate-track centres once, because a finger that is an odd
+    # multiple of 5 nm puts them on 2.5 nm, and snapping each edge alone can leave a
+    # minimum-width bar or a via 5 nm short.
     set finger_top [expr {$finger / 2.0}]
-    set rail_high [expr {-($finger / 2.0 + 0.65)}]
+    set rail_high [danlay::snap [expr {-($finger / 2.0 + 0.65)}]]
     set rail_low [expr {$rail_high - 0.3}]
     set edge 0.66
 
@@ -256,7 +259,7 @@ proc danlay::caparray_switches {plan device active ring columns lines} {
         danlay::rect m1 [expr {$x - 0.47}] $pad_low [expr {$x + 0.47}] [expr {$pad_low + 0.4}]
         danlay::rect m1 [expr {$x - 0.47}] [expr {$y - $finger_top - 0.325}] \
             [expr {$x + 0.47}] [expr {$y - $finger_top - 0.115}]
-        set gate_y [expr {$pad_low + 0.2}]
+        set gate_y [danlay::snap [expr {$pad_low + 0.2}]]
         danlay::rect m2 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] [expr {$gate_y + 0.2}]
         danlay::rect via1 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
 

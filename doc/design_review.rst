@@ -12,8 +12,9 @@ NMOS-only topology (``doc/ttd_topology.rst``), held on the proposed cell before 
 The reviewer read the plan, the locked specification and a description of the proposed cell, and
 ran no simulation.
 
-Rows C1 to C6 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
-a mutation run of the option and sizing checks, and from the limit cases and cells it added. The
+Rows C1 to C7 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
+a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
+was found by a second draw of 44 sets (seeds 20261220, 7 and 8) through the same checks. The
 status is given as of issue 8, which repaired them. Issue 4 built the guard-ring, MOS pair, mirror
 and npn13G2 array generators with their smoke cells, the guard-ring check ``checks/guard_ring.tcl``, and the layouts
 of the TTD's pairs and bias. Issue 3 built the TTD schematic ``ttd/ttd.spice`` with its bias,
@@ -283,6 +284,17 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - ``tests/sizing.test`` sizing-2.13 to 2.19 use inputs where both forms meet, and print the
        bounds each input meets.
      - open, accepted
+   * - C7
+     - A switch finger that is an odd multiple of 5 nm puts the gate tracks and rail vias on a
+       2.5 nm centre, and snapping each edge alone left some gate bars 0.195 µm wide and their
+       via1 without a cut (``-side 2.63 -n 14 -switch 3.37``: four M2.a errors, four gates
+       unconnected in LVS).
+     - serious
+     - The gate-track and rail centres are snapped to the 5 nm grid once, and every bar and via
+       is drawn around the snapped centre.
+     - ``smoke_cap_odd`` (that set, DRC and LVS in ``signoff/primitives.toml``). All 44 sets of
+       the second draw pass DRC and LVS after the fix.
+     - closed
    * - T1
      - With M1's current set by a source, a four times wider M1 raises g_m1 only as its
        inversion level falls and adds its capacitance, so ``wide_input_device`` raises the delay

@@ -330,6 +330,10 @@ array the step that each closed switch adds, and take the largest distance from 
      - five switched 25 fF units in a 3×2 grid without dummies, one tile empty
      - as above
      - 0.40 % (ff_hot)
+   * - ``smoke_cap_odd``
+     - fourteen switched 2.63 µm units, 1.685 µm switch fingers (an odd multiple of 5 nm)
+     - none
+     -
    * - ``smoke_cap_wide``
      - the widest switch (7.27 µm) under a 2 µm unit
      - none

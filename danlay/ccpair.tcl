@@ -20,7 +20,7 @@ proc danlay::ccpair_plan {arguments} {
     danlay::mos_choice ccpair pattern $pattern {abba abba2}
     danlay::mos_choice ccpair wiring $wiring {mirror diff source cascode}
     danlay::mos_choice ccpair ring $ring {none ptap ntap}
-    danlay::check_grid ccpair "-l" $l
+    danlay::check_grid ccpair "-l" $l 10
     danlay::mos_ring_check ccpair $device $ring
 
     # Both patterns are built of mirrored A-B pairs, so each device needs an even unit count.

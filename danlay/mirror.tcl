@@ -20,8 +20,8 @@ proc danlay::mirror_plan {arguments} {
     danlay::mos_choice mirror device $device {nmos pmos}
     danlay::mos_choice mirror pattern $pattern {inter cc}
     danlay::mos_choice mirror ring $ring {none ptap ntap}
-    danlay::check_grid mirror "-l" $l
-    danlay::check_grid mirror "-lc" $lc
+    danlay::check_grid mirror "-l" $l 10
+    danlay::check_grid mirror "-lc" $lc 10
     danlay::mos_ring_check mirror $device $ring
 
     # check the ratios: a reference and one to seven outputs

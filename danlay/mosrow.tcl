@@ -25,16 +25,18 @@ proc danlay::mos_finger {generator device width count} {
     if {$finger < 0.15 - 1e-9} {
         error "$generator: the finger width W/$count must be at least 0.15 um, got [format %.6g $finger] um"
     }
+    # A finger or gate length that is an odd multiple of 5 nm can come out of the kit
+    # generator 5 nm larger than the netlist asks for.
     set nm [expr {$finger * 1000.0}]
-    if {abs($nm - round($nm / 5.0) * 5.0) > 1e-6} {
-        error "$generator: the finger width W/$count must lie on the 5 nm grid, got [format %.6g $finger] um"
+    if {abs($nm - round($nm / 10.0) * 10.0) > 1e-6} {
+        error "$generator: the finger width W/$count must lie on the 10 nm grid, got [format %.6g $finger] um"
     }
     # The lv PMOS model loses current on fingers wider than 4 um.
     set widest [expr {$device eq "pmos" ? 4.0 : 30.0}]
     if {$finger > $widest + 1e-9} {
         error "$generator: a $device finger (W/$count) must be at most $widest um, got [format %.6g $finger] um"
     }
-    return [expr {round($nm / 5.0) * 5.0 / 1000.0}]
+    return [expr {round($nm / 10.0) * 10.0 / 1000.0}]
 }
 
 # Check a value against a list of words

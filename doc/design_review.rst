@@ -12,9 +12,10 @@ NMOS-only topology (``doc/ttd_topology.rst``), held on the proposed cell before 
 The reviewer read the plan, the locked specification and a description of the proposed cell, and
 ran no simulation.
 
-Rows C1 to C7 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
+Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
-was found by a second draw of 44 sets (seeds 20261220, 7 and 8) through the same checks. The
+was found by a second draw of 44 caparray sets (seeds 20261220, 7 and 8) through the same checks,
+and C8 by a draw of 14 ``ccpair`` sets (seed 20261220). The
 status is given as of issue 8, which repaired them. Issue 4 built the guard-ring, MOS pair, mirror
 and npn13G2 array generators with their smoke cells, the guard-ring check ``checks/guard_ring.tcl``, and the layouts
 of the TTD's pairs and bias. Issue 3 built the TTD schematic ``ttd/ttd.spice`` with its bias,
@@ -294,6 +295,17 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        is drawn around the snapped centre.
      - ``smoke_cap_odd`` (that set, DRC and LVS in ``signoff/primitives.toml``). All 44 sets of
        the second draw pass DRC and LVS after the fix.
+     - closed
+   * - C8
+     - ``ccpair`` and ``mirror`` accepted finger widths and gate lengths on the 5 nm grid, and the
+       kit generator drew some odd multiples of 5 nm 5 nm larger, so LVS failed on the device
+       size (five of 14 random pairs, for example ``-w 17.56 -l 0.405 -nf 4 -units 2``, drawn
+       17.6 µm by 0.41 µm).
+     - serious
+     - Finger width, ``-l`` and ``-lc`` must lie on the 10 nm grid. A second draw of 14 pairs on
+       that grid passed DRC and LVS.
+     - ``tests/ccpair.test`` finger-1.7 and 1.8 and length-1.6 and 1.7, ``tests/mirror.test``
+       finger-1.7 and 1.8 and length-1.9 and 1.10.
      - closed
    * - T1
      - With M1's current set by a source, a four times wider M1 raises g_m1 only as its

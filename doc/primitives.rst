@@ -82,7 +82,7 @@ on either side of the centre and have equal lengths and via counts.
      - total width of each device
    * - ``-l``
      - 0.13
-     - 0.13 µm to 20 µm, 5 nm grid
+     - 0.13 µm to 20 µm, 10 nm grid
      - gate length
    * - ``-nf``
      - 1
@@ -113,9 +113,11 @@ on either side of the centre and have equal lengths and via counts.
      - 0 to 16
      - more fingers of B at the centre
 
-The finger width W/(units·nf) must be at least 0.15 µm and on the 5 nm grid, and at most 4 µm for
+The finger width W/(units·nf) must be at least 0.15 µm and on the 10 nm grid, and at most 4 µm for
 PMOS, because the lv PMOS model loses current on wider fingers
-(``ttd/studies/pmos_finger.sp``).
+(``ttd/studies/pmos_finger.sp``). The gate length takes the 10 nm grid too. In a random draw of
+14 pairs on the 5 nm grid, five came out of the kit generator with a finger width or length 5 nm
+larger than asked for, so LVS failed on the device size.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +168,7 @@ at the centre. Other ratio lists are refused.
      - width of one unit
    * - ``-l``
      - 0.13
-     - 0.13 µm to 20 µm
+     - 0.13 µm to 20 µm, 10 nm grid
      - gate length
    * - ``-nf``
      - 1
@@ -194,7 +196,7 @@ at the centre. Other ratio lists are refused.
      - a cascode row, one device above each branch, with a common gate
    * - ``-lc``
      - 0.13
-     - 0.13 µm to 20 µm
+     - 0.13 µm to 20 µm, 10 nm grid
      - gate length of the cascode row
    * - ``-ring``
      - none
@@ -203,7 +205,7 @@ at the centre. Other ratio lists are refused.
 
 The ports are ``g`` (the reference drain when it is diode-connected), ``d0`` (the reference drain
 with ``-diode 0``), ``d1`` to ``dn``, ``s``, ``gc`` with a cascode, and ``b``. The cascode row uses
-the finger width of the mirror row.
+the finger width of the mirror row. The finger width W/nf follows the rules of ``ccpair``.
 
 npn13G2 array
 -------------

@@ -170,21 +170,30 @@ test finger-1.2 {finger width 0.15 um draws} -body {
     dict get [draw finger_smallest -w 0.6 -units 2 -nf 2] finger
 } -result 0.15
 
-test finger-1.3 {finger width just off the 5 nm grid} -body {
+test finger-1.3 {finger width just off the 10 nm grid} -body {
     refuse {-w 0.61 -units 2 -nf 2}
-} -match glob -result {*finger width W/4 must lie on the 5 nm grid*0.1525*}
+} -match glob -result {*finger width W/4 must lie on the 10 nm grid*0.1525*}
 
 test finger-1.4 {PMOS finger of 4 um draws} -body {
     dict get [draw finger_pmos_widest -device pmos -w 16 -units 2 -nf 2] finger
 } -result 4.0
 
 test finger-1.5 {PMOS finger just over 4 um} -body {
-    refuse {-device pmos -w 16.02 -units 2 -nf 2}
-} -match glob -result {*pmos finger * at most 4.0 um*4.005*}
+    refuse {-device pmos -w 16.04 -units 2 -nf 2}
+} -match glob -result {*pmos finger * at most 4.0 um*4.01*}
 
 test finger-1.6 {NMOS finger just over 30 um} -body {
-    refuse {-w 120.02 -units 2 -nf 2}
-} -match glob -result {*nmos finger * at most 30.0 um*30.005*}
+    refuse {-w 120.04 -units 2 -nf 2}
+} -match glob -result {*nmos finger * at most 30.0 um*30.01*}
+
+# An odd multiple of 5 nm drew 5 nm wide in about half the cases of a random draw.
+test finger-1.7 {finger width an odd multiple of 5 nm} -body {
+    refuse {-w 0.62 -units 2 -nf 2}
+} -match glob -result {*finger width W/4 must lie on the 10 nm grid*0.155*}
+
+test finger-1.8 {finger width 0.16 um draws} -body {
+    dict get [draw finger_next -w 0.64 -units 2 -nf 2] finger
+} -result 0.16
 
 # Total width
 puts "ccpair: width"
@@ -216,9 +225,17 @@ test length-1.2 {-l 0.13 draws} -body {
     dict get [draw length_shortest -l 0.13] ports
 } -result {da db s b}
 
-test length-1.3 {-l off the 5 nm grid} -body {
+test length-1.3 {-l off the 10 nm grid} -body {
     refuse {-l 0.132}
-} -match glob -result {*-l must lie on the 5 nm grid*0.132*}
+} -match glob -result {*-l must lie on the 10 nm grid*0.132*}
+
+test length-1.6 {-l an odd multiple of 5 nm} -body {
+    refuse {-l 0.405}
+} -match glob -result {*-l must lie on the 10 nm grid*0.405*}
+
+test length-1.7 {-l 0.14 draws} -body {
+    dict get [draw length_next -l 0.14] ports
+} -result {da db s b}
 
 test length-1.4 {-l 20 draws} -body {
     dict get [draw length_longest -l 20 -w 2 -dummies 0] ports

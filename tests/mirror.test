@@ -143,21 +143,29 @@ test finger-1.2 {finger width 0.15 um draws} -body {
     dict get [draw finger_smallest -w 0.3 -nf 2] finger
 } -result 0.15
 
-test finger-1.3 {finger width just off the 5 nm grid} -body {
+test finger-1.3 {finger width just off the 10 nm grid} -body {
     refuse {-w 0.305 -nf 2}
-} -match glob -result {*finger width W/2 must lie on the 5 nm grid, got 0.1525 um}
+} -match glob -result {*finger width W/2 must lie on the 10 nm grid, got 0.1525 um}
+
+test finger-1.7 {finger width an odd multiple of 5 nm} -body {
+    refuse {-w 0.31 -nf 2}
+} -match glob -result {*finger width W/2 must lie on the 10 nm grid, got 0.155 um}
+
+test finger-1.8 {finger width 0.16 um draws} -body {
+    dict get [draw finger_next -w 0.32 -nf 2] finger
+} -result 0.16
 
 test finger-1.4 {PMOS finger of 4 um draws} -body {
     dict get [draw finger_pmos_widest -device pmos -w 8 -nf 2] finger
 } -result 4.0
 
 test finger-1.5 {PMOS finger just over 4 um} -body {
-    refuse {-device pmos -w 8.01 -nf 2}
-} -match glob -result {*pmos finger * at most 4.0 um*4.005*}
+    refuse {-device pmos -w 8.02 -nf 2}
+} -match glob -result {*pmos finger * at most 4.0 um*4.01*}
 
 test finger-1.6 {NMOS finger just over 30 um} -body {
-    refuse {-w 60.01 -nf 2}
-} -match glob -result {*nmos finger * at most 30.0 um*30.005*}
+    refuse {-w 60.02 -nf 2}
+} -match glob -result {*nmos finger * at most 30.0 um*30.01*}
 
 # Unit width and lengths
 puts "mirror: width and lengths"
@@ -186,9 +194,13 @@ test length-1.1 {-l below 0.13 um} -body {
     refuse {-l 0.125}
 } -match glob -result {*-l * 0.13 to 20*0.125*}
 
-test length-1.2 {-l off the 5 nm grid} -body {
+test length-1.2 {-l off the 10 nm grid} -body {
     refuse {-l 0.5001}
-} -match glob -result {*-l must lie on the 5 nm grid*0.5001*}
+} -match glob -result {*-l must lie on the 10 nm grid*0.5001*}
+
+test length-1.9 {-l an odd multiple of 5 nm} -body {
+    refuse {-l 0.495}
+} -match glob -result {*-l must lie on the 10 nm grid*0.495*}
 
 test length-1.3 {-l 20 draws} -body {
     dict get [draw length_longest -l 20 -dummies 0] ports
@@ -202,9 +214,13 @@ test length-1.5 {-lc below 0.13 um} -body {
     refuse {-cascode 1 -lc 0.125}
 } -match glob -result {*-lc * 0.13 to 20*0.125*}
 
-test length-1.6 {-lc off the 5 nm grid} -body {
+test length-1.6 {-lc off the 10 nm grid} -body {
     refuse {-cascode 1 -lc 0.133}
-} -match glob -result {*-lc must lie on the 5 nm grid*0.133*}
+} -match glob -result {*-lc must lie on the 10 nm grid*0.133*}
+
+test length-1.10 {-lc an odd multiple of 5 nm} -body {
+    refuse {-cascode 1 -lc 0.165}
+} -match glob -result {*-lc must lie on the 10 nm grid*0.165*}
 
 test length-1.7 {-lc 20 draws} -body {
     dict get [draw length_cascode_longest -cascode 1 -lc 20 -dummies 0] ports

@@ -238,11 +238,8 @@ proc danlay::caparray {cell args} {
 proc danlay::caparray_switches {plan device active ring columns lines} {
     dict with plan {}
     set width [expr {$columns * $pitch}]
-    # Snap the rail and gate-track centres once, because a finger that is an odd
-    # multiple of 5 nm puts them on 2.5 nm, and snapping each edge alone can leave a
-    # minimum-width bar or a via 5 nm short.
     set finger_top [expr {$finger / 2.0}]
-    set rail_high [danlay::snap [expr {-($finger / 2.0 + 0.65)}]]
+    set rail_high [expr {-($finger / 2.0 + 0.65)}]
     set rail_low [expr {$rail_high - 0.3}]
     set edge 0.66
 
@@ -259,6 +256,8 @@ proc danlay::caparray_switches {plan device active ring columns lines} {
         danlay::rect m1 [expr {$x - 0.47}] $pad_low [expr {$x + 0.47}] [expr {$pad_low + 0.4}]
         danlay::rect m1 [expr {$x - 0.47}] [expr {$y - $finger_top - 0.325}] \
             [expr {$x + 0.47}] [expr {$y - $finger_top - 0.115}]
+        # Snap the gate line once, because a finger that is an odd multiple of 5 nm puts
+        # it on 2.5 nm, and snapping each edge alone can leave the bar and via 5 nm short.
         set gate_y [danlay::snap [expr {$pad_low + 0.2}]]
         danlay::rect m2 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] [expr {$gate_y + 0.2}]
         danlay::rect via1 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
@@ -305,14 +304,16 @@ proc danlay::caparray_switches {plan device active ring columns lines} {
 
     # metal5 shield on the tile boundaries when there is no ring, tied to the rails
     # Each open unit plate floats, so without it a unit's step grows with the number
-    # of its active neighbours.
+    # of its active neighbours. Each row boundary is tied at the right-hand rail, and
+    # the column lines cross it. A single row ties its column lines on the row rail,
+    # because under a wide finger that rail runs too close to a row boundary for a via.
     if {!$ring} {
         set height [expr {$lines * $pitch}]
         for {set column 1} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch}]
             danlay::rect m5 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
-            for {set line 0} {$line < $lines} {incr line} {
-                danlay::via_stack $x [expr {($line + 0.5) * $pitch + ($rail_low + $rail_high) / 2.0}]
+            if {$lines == 1} {
+                danlay::via_stack $x [expr {0.5 * $pitch + ($rail_low + $rail_high) / 2.0}]
             }
         }
         for {set line 1} {$line < $lines} {incr line} {

@@ -223,12 +223,5 @@ proc danlay::ccpair_repeat {units} {
 
 # Draw the pair and return its bounding box and ports
 proc danlay::ccpair {cell args} {
-    set options [danlay::ccpair_plan $args]
-    set ring [dict get $options ring]
-    danlay::mos_free ccpair $cell $ring
-    set layout [danlay::ccpair_layout $options]
-    set result [danlay::mos_cell ccpair $cell [dict get $layout plan] $ring [dict get $layout ports]]
-    dict set result finger [dict get $options finger]
-    dict set result sequence [dict get $layout sequence]
-    return $result
+    danlay::mos_generate ccpair $cell $args
 }

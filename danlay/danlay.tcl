@@ -89,7 +89,11 @@ proc danlay::pin {name layer x1 y1 x2 y2 index} {
 }
 
 # Stack vias from metal1 up to metal5 at a centre point
+# The centre is snapped first, because a centre on 2.5 nm with each edge snapped
+# alone can leave a cut 5 nm short, and Magic then writes no cut at all.
 proc danlay::via_stack {x y {from 1} {to 5}} {
+    set x [danlay::snap $x]
+    set y [danlay::snap $y]
     set cut 0.1
     set pad 0.2
     for {set level $from} {$level < $to} {incr level} {

@@ -207,12 +207,5 @@ proc danlay::mirror_lead {net points edge} {
 
 # Draw the mirror and return its bounding box and ports
 proc danlay::mirror {cell args} {
-    set options [danlay::mirror_plan $args]
-    set ring [dict get $options ring]
-    danlay::mos_free mirror $cell $ring
-    set layout [danlay::mirror_layout $options]
-    set result [danlay::mos_cell mirror $cell [dict get $layout plan] $ring [dict get $layout ports]]
-    dict set result finger [dict get $options finger]
-    dict set result sequence [dict get $layout sequence]
-    return $result
+    danlay::mos_generate mirror $cell $args
 }

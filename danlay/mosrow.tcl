@@ -57,6 +57,18 @@ proc danlay::mos_ring_check {generator device ring} {
     }
 }
 
+# Plan, lay out and draw one row generator's cell, and return its bounding box and ports
+proc danlay::mos_generate {generator cell arguments} {
+    set options [danlay::${generator}_plan $arguments]
+    set ring [dict get $options ring]
+    danlay::mos_free $generator $cell $ring
+    set layout [danlay::${generator}_layout $options]
+    set result [danlay::mos_cell $generator $cell [dict get $layout plan] $ring [dict get $layout ports]]
+    dict set result finger [dict get $options finger]
+    dict set result sequence [dict get $layout sequence]
+    return $result
+}
+
 # Check that the cell name, and those of a ringed cell's subcells, are free
 proc danlay::mos_free {generator cell ring} {
     set names [list $cell]
@@ -122,8 +134,10 @@ proc danlay::mos_discard {before} {
     }
 }
 
-# Paint a via area centred on a point
+# Paint a via area centred on a snapped point, as danlay::via_stack does
 proc danlay::mos_via {layer x y width height} {
+    set x [danlay::snap $x]
+    set y [danlay::snap $y]
     danlay::rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }

@@ -269,8 +269,12 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        ``smoke_cap_empty_sw`` the units were 1.29 % apart at ff_hot, in the primitives run of
        2026-12-20 before the fix.
      - minor
-     - A Metal5 shield on the tile boundaries, tied to the switch rails by via stacks.
-     - ``cap_empty_sw_unit_match``, 0.40 % at ff_hot in the primitives run after the fix.
+     - A Metal5 shield on the tile boundaries, tied to the switch rails by via stacks. The first
+       version also tied every column line at every row rail, and under a 7.23 µm switch the rail
+       runs so close to a row boundary that those vias broke M5.b. Row boundaries are now tied at
+       the right-hand rail only, and a single row ties its column lines on its rail.
+     - ``cap_empty_sw_unit_match``, 0.38 % at ff_hot in the primitives run after the fix.
+       ``smoke_cap_bare_wide`` and ``smoke_cap_bare_row`` (DRC and LVS).
        ``tests/caparray.test`` empty-1.5 and 1.6.
      - closed
    * - C6

@@ -295,8 +295,8 @@ Each generator is drawn at three or more parameter sets by ``smoke/layout.tcl``.
 listed with hand-written netlists in ``signoff/primitives.toml``, which also holds each family's
 own row on the extracted RC netlist at tt, ss_cold and ff_hot. Every cell passes DRC, LVS and RC
 extraction in that run. The figures below are from ``signoff run signoff/primitives.toml`` at the
-commit that added the two-row source pair (issue 4), and those of the caparray cells from the run
-of 2026-12-20 that added the limit cells (issue 8).
+commit that added the two-row source pair (issue 4), and those of the caparray cells from the last
+primitives run of 2026-12-20 for issue 8.
 
 The caparray rows read the capacitance from the common plate to each unit plate, or for a switched
 array the step that each closed switch adds, and take the largest distance from the mean.
@@ -331,9 +331,17 @@ array the step that each closed switch adds, and take the largest distance from 
    * - ``smoke_cap_empty_sw``
      - five switched 25 fF units in a 3×2 grid without dummies, one tile empty
      - as above
-     - 0.40 % (ff_hot)
+     - 0.38 % (ff_hot)
    * - ``smoke_cap_odd``
      - fourteen switched 2.63 µm units, 1.685 µm switch fingers (an odd multiple of 5 nm)
+     - none
+     -
+   * - ``smoke_cap_bare_wide``
+     - fifteen 2.55 µm units with 7.23 µm switches in a 4×4 grid without dummies
+     - none
+     -
+   * - ``smoke_cap_bare_row``
+     - three switched 25 fF units in one row without dummies
      - none
      -
    * - ``smoke_cap_wide``

@@ -11,8 +11,9 @@ if {[catch {
 
     # three parameter sets of each generator, and the caparray limits: the widest
     # switch under the smallest unit, the narrowest switch, a column that uses every
-    # gate track its pitch has room for, grids without dummies that leave a tile empty, and
-    # switch fingers that are an odd multiple of 5 nm in several rows
+    # gate track its pitch has room for, grids without dummies that leave a tile empty,
+    # switch fingers that are an odd multiple of 5 nm in several rows, and the shield of
+    # a switched array without dummies under the widest finger and in a single row
     # The MOS pairs are the TTD's input pair M1/M2, cascode pair M5/M6 and source
     # pair M7/M8, the last both in one row and in the two ringed rows that fit the
     # TTD cell, and the mirrors its PTAT copies XM1/XM2/XM9 and tail mirror
@@ -29,6 +30,8 @@ if {[catch {
         smoke_cap_empty  caparray {-side 8.84 -n 15 -cols 0 -dummies 0}
         smoke_cap_empty_sw caparray {-unit_ff 25 -n 5 -cols 3 -switch 1.2 -dummies 0}
         smoke_cap_odd    caparray {-side 2.63 -n 14 -cols 0 -switch 3.37}
+        smoke_cap_bare_wide caparray {-side 2.55 -n 15 -cols 0 -switch 7.23 -dummies 0}
+        smoke_cap_bare_row caparray {-unit_ff 25 -n 3 -cols 3 -switch 1.2 -dummies 0}
         smoke_npn8       npnarray {-ratio 8}
         smoke_npn2       npnarray {-ratio 2 -dummies 0 -ring 0}
         smoke_npn24      npnarray {-ratio 24 -ring 0}

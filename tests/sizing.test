@@ -60,11 +60,7 @@ proc number {value} {
 # Size every corner in this process, as the script does
 proc window_rows {arguments} {
     set options [sizing::parse_options $arguments]
-    if {[dict exists $options side_um]} {
-        set side [dict get $options side_um]
-    } else {
-        set side [sizing::solve_side_um [dict get $options unit_ff]]
-    }
+    set side [sizing::unit_side_um $options]
     set rows {}
     foreach corner [dict keys $sizing::corners] {
         dict set rows $corner [sizing::corner_window $options $side $corner]

@@ -398,6 +398,14 @@ proc sizing::solve_side_um {unit_ff} {
     expr {round($side / $grid_um) * $grid_um}
 }
 
+# Return the given side, or the one solved from the unit value
+proc sizing::unit_side_um {options} {
+    if {[dict exists $options side_um]} {
+        return [dict get $options side_um]
+    }
+    solve_side_um [dict get $options unit_ff]
+}
+
 proc sizing::off_cap_ff {on_ff res_ff} {
     expr {$on_ff * $res_ff / ($on_ff + $res_ff)}
 }
@@ -899,10 +907,8 @@ proc sizing::main {arguments} {
 
     # Size the unit capacitor
     puts "-- unit capacitor (cap_cmim)"
-    if {[dict exists $options side_um]} {
-        set side [dict get $options side_um]
-    } else {
-        set side [solve_side_um [dict get $options unit_ff]]
+    set side [unit_side_um $options]
+    if {![dict exists $options side_um]} {
         report unit_target_ff [format %g [dict get $options unit_ff]]
     }
     report side_um [format %.2f $side]

@@ -14,9 +14,9 @@ ran no simulation.
 
 Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
-was found by a second draw of 44 caparray sets (seeds 20261220, 7 and 8) through the same checks,
-and C8 by a draw of 14 ``ccpair`` sets (seed 20261220). The
-status is given as of issue 8, which repaired them. Issue 4 built the guard-ring, MOS pair, mirror
+was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
+a draw of 14 ``ccpair`` sets (seed 20261220). The status is given as of issue 8, which repaired
+them. Issue 4 built the guard-ring, MOS pair, mirror
 and npn13G2 array generators with their smoke cells, the guard-ring check ``checks/guard_ring.tcl``, and the layouts
 of the TTD's pairs and bias. Issue 3 built the TTD schematic ``ttd/ttd.spice`` with its bias,
 the topology study and every testbench but the Verilog-A comparison, and signed the cell off at
@@ -295,10 +295,11 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        via1 without a cut (``-side 2.63 -n 14 -switch 3.37``: four M2.a errors, four gates
        unconnected in LVS).
      - serious
-     - The gate-track and rail centres are snapped to the 5 nm grid once, and every bar and via
-       is drawn around the snapped centre.
-     - ``smoke_cap_odd`` (that set, DRC and LVS in ``signoff/primitives.toml``). All 44 sets of
-       the second draw pass DRC and LVS after the fix.
+     - The gate line of each switch is snapped to the 5 nm grid once, and ``danlay::via_stack``
+       and ``danlay::mos_via`` snap their own centre, so every bar and via is drawn around a
+       snapped centre.
+     - ``smoke_cap_odd`` (that set, DRC and LVS in ``signoff/primitives.toml``). After the fix,
+       48 sets (16 each from seeds 20261220, 7 and 8) pass DRC and LVS.
      - closed
    * - C8
      - ``ccpair`` and ``mirror`` accepted finger widths and gate lengths on the 5 nm grid, and the

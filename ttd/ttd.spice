@@ -1,11 +1,20 @@
 * TTD cell
 .subckt ttd in out vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vdd vss
 xbias vdd vss pb ttd_bias
-xcore in out vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vdd vss pb ttd_core
+xmir pb pm pc vcm vdd vss ttd_mirrors
+
+* input device M1, output copy M2, their sources M7 and M8, and cascodes M5 and M6
+* The PMOS cascode keeps the drain of M7 off the input node, because its gate-drain
+* capacitance times the mirror ratio would otherwise load the input with a pole near 2 MHz.
+xin in out vss vss ttd_pair_in
+xsrc pm s7 s8 vdd vdd ttd_pair_src
+xcasc pc in out s7 s8 vdd ttd_pair_casc
+
+xbank in b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vss ttd_capbank
 .ends
 
-* signal path
-.subckt ttd_core in out vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vdd vss pb
+* bias lines of the signal path and the output level
+.subckt ttd_mirrors pb pm pc vcm vdd vss
 
 * copy the PTAT current onto the signal-path PMOS line pm
 * Both mirrors are wide-swing cascodes, so that every copy sees the drain voltage of
@@ -28,19 +37,10 @@ xm15 pc pc vdd vdd sg13_lv_pmos w=0.7u l=2u ng=1
 * capacitance would otherwise drive from the input.
 xcpc vdd pc vdd vdd sg13_lv_pmos w=80u l=10u ng=8
 
-* input device M1, output copy M2, their sources M7 and M8, and cascodes M5 and M6
-* The PMOS cascode keeps the drain of M7 off the input node, because its gate-drain
-* capacitance times the mirror ratio would otherwise load the input with a pole near 2 MHz.
-xin in out vss vss ttd_pair_in
-xsrc pm s7 s8 vdd vdd ttd_pair_src
-xcasc pc in out s7 s8 vdd ttd_pair_casc
-
 * output level for the next stage
 xm1r vcm vcm vss vss sg13_lv_nmos w=4u l=0.3u ng=1
 xm7r sr pm vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xm5r vcm pc sr vdd sg13_lv_pmos w=1.6u l=0.5u ng=1
-
-xbank in b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vss ttd_capbank
 .ends
 
 * The three pairs keep the port names of danlay::ccpair, whose cells they are.

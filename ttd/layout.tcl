@@ -35,6 +35,13 @@ if {[catch {
     set result [ttd::bias ttd_bias]
     danlay::write_gds ttd_bias $output
     puts "ttd: ttd_bias [dict get $result bbox] ports [dict get $result ports]"
+
+    # bias lines: the cascode mirrors onto pm, the cascode gate lines and the output level
+    source [file join $root ttd mirrors_layout.tcl]
+    puts "ttd: drawing ttd_mirrors"
+    set result [ttd::mirrors ttd_mirrors]
+    danlay::write_gds ttd_mirrors $output
+    puts "ttd: ttd_mirrors [dict get $result bbox] ports [dict get $result ports]"
 } message]} {
     puts stderr "ttd: $message"
     exit 1

@@ -10,8 +10,8 @@ CONFIGS := primitives ttd
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-# instances that must sit in a guard ring, as CELL:INSTANCE (the TTD cells come from make ttd)
-GUARD_PAIRS ?= ttd_pair_in:pair ttd_pair_casc:pair ttd_pair_src:pair
+# instances that must sit in a guard ring, as CELL:INSTANCE with INSTANCE a path (make ttd draws them)
+GUARD_PAIRS ?= ttd:in/pair ttd:casc/pair ttd:src/pair
 GUARD_DIR ?= build/mag
 GUARD_GAP ?= 2
 

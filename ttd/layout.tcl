@@ -42,6 +42,16 @@ if {[catch {
     set result [ttd::mirrors ttd_mirrors]
     danlay::write_gds ttd_mirrors $output
     puts "ttd: ttd_mirrors [dict get $result bbox] ports [dict get $result ports]"
+
+    # whole cell
+    source [file join $root ttd top_layout.tcl]
+    puts "ttd: drawing ttd"
+    set result [ttd::top ttd]
+    danlay::write_gds ttd $output
+    puts "ttd: ttd [dict get $result bbox] ports [dict get $result ports]"
+
+    # save every cell below ttd too, because make check-guard reads the hierarchy from build/mag
+    writeall force
 } message]} {
     puts stderr "ttd: $message"
     exit 1

@@ -1,0 +1,273 @@
+# TTD top cell layout
+
+# Paint a TopMetal1 landing with TopVia1 down to Metal5, centred on a point
+proc ttd::top_via1 {x y} {
+    set x [danlay::snap $x]
+    set y [danlay::snap $y]
+    danlay::rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    danlay::rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    danlay::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# Paint TopVia2 between TopMetal1 and TopMetal2, centred on a point
+proc ttd::top_via2 {x y} {
+    set x [danlay::snap $x]
+    set y [danlay::snap $y]
+    danlay::rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    danlay::rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    danlay::rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+
+# Label a net on a wire without making it a port
+proc ttd::name {net layer x y} {
+    set x [danlay::snap $x]
+    set y [danlay::snap $y]
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $net c $layer
+}
+
+# Draw the whole TTD cell from its blocks and return its bounding box and ports
+# The signal path is one column of pairs over the capacitor bank: the source
+# pair on top (turned by 180 degrees, so that its gate and M8's source face the
+# cascodes), the cascode pair, and the input pair, whose leads point down into
+# a channel above the bank. The bias sits to the right of the bank with its npn
+# array at the far edge, and the mirror block above it. Between the two columns
+# a strip carries the Metal5 trunks of vss, pb and the bias lines.
+proc ttd::top {cell} {
+    variable wire
+    danlay::check_free ttd $cell
+    set rail 1.6
+
+    # read the blocks
+    set blocks {bank ttd_capbank in ttd_pair_in casc ttd_pair_casc src ttd_pair_src
+        bias ttd_bias mirrors ttd_mirrors}
+    foreach {block name} $blocks {
+        set labels($block) [danlay::labels $name]
+        set box($block) [danlay::bounds $name]
+    }
+    danlay::new_cell $cell ttd
+
+    # place the bank over the ground rail, and the column of pairs centred on one of its units
+    # The input pair's diode lead lands straight above the unit that takes the top-plate via.
+    set bank [ttd::put ttd_capbank bank 0 2.0 2.4]
+    lassign [ttd::span $bank $box(bank)] bank_x1 bank_y1 bank_x2 bank_y2
+    set pitch [expr {($bank_x2 - $bank_x1) / 7.0}]
+    set unit_x [expr {$bank_x1 + 3.5 * $pitch}]
+    set unit_y [expr {$bank_y1 + 2.5 * $pitch}]
+    set centre [expr {$unit_x + 1.0}]
+    set hub_y [expr {$bank_y2 + 4.0}]
+    set channel [expr {$hub_y + 4.6}]
+    set input [ttd::put ttd_pair_in in 0 $centre [expr {$channel + 1.4}]]
+    lassign [ttd::span $input $box(in)] - - - input_top
+    set cascode [ttd::put ttd_pair_casc casc 0 $centre [expr {$input_top + 2.8 + 1.4}]]
+    lassign [ttd::span $cascode $box(casc)] - - - cascode_top
+    set gap [expr {$cascode_top + 5.0}]
+    set source [ttd::put ttd_pair_src src 180 $centre [expr {$gap + 11.66}]]
+    lassign [ttd::span $source $box(src)] - - - source_top
+
+    # place the bias right of the strip, turned so that pb faces the strip, and the mirrors above it
+    lassign $box(bias) - - bias_width bias_height
+    set strip [expr {$bank_x2 + 1.1}]
+    set bias_x [expr {$strip + 4.5}]
+    set bias [ttd::put ttd_bias bias h [expr {$bias_x + $bias_width}] 0]
+    set right [expr {$bias_x + $bias_width}]
+    lassign $box(mirrors) mx1 my1 mx2 my2
+    set mirrors_y [expr {$bias_height + 3.6}]
+    set mirrors [ttd::put ttd_mirrors mirrors 0 [expr {$right - $mx2}] [expr {$mirrors_y - $my1}]]
+    lassign [ttd::span $mirrors $box(mirrors)] mirrors_x1 - - mirrors_top
+    set top [expr {max($mirrors_top, $source_top + 2.0 + $rail)}]
+
+    # find the lead ends
+    foreach {block transform} [list in $input casc $cascode src $source] {
+        foreach name [dict keys $labels($block)] {
+            if {$name ne "b"} {
+                set end($block.$name) [ttd::lead $labels($block) $box($block) $transform $name]
+                set x($block.$name) [lindex $end($block.$name) 0]
+            }
+        }
+        lassign [dict get $labels($block) b] x1 y1 x2 y2
+        set tap($block) [ttd::at $transform [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    foreach {block transform} [list bias $bias mirrors $mirrors] {
+        dict for {name label} $labels($block) {
+            lassign $label x1 y1 x2 y2
+            set pin($block.$name) [ttd::at $transform [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+
+    # supply rails across the whole cell
+    danlay::rect m4 0 0 $right $rail
+    danlay::rect m4 0 [expr {$top - $rail}] $right $top
+    set y_vss [expr {$rail / 2.0}]
+    set y_vdd [expr {$top - $rail / 2.0}]
+
+    # choose the strip's trunks
+    set x_vss [expr {$strip + 0.4}]
+    set x_pb [expr {$strip + 1.4}]
+    set x_vdd [expr {$mirrors_x1 - 6.0}]
+    set x_pm [expr {$mirrors_x1 - 4.0}]
+    set x_pc [expr {$mirrors_x1 - 3.0}]
+    set x_vcm [expr {$mirrors_x1 - 2.0}]
+    set x_out [expr {$centre + 8.0}]
+
+    # net in: the bank's top plate through TopMetal2 to a hub above the bank
+    # The dummy units' top plates ring the bank on TopMetal1, so the active plate is
+    # reached from above on TopMetal2.
+    set y_in [expr {$hub_y - 1.6}]
+    ttd::top_via2 $unit_x $unit_y
+    ttd::top_via2 $unit_x [expr {$hub_y + 0.5}]
+    danlay::rect m7 [expr {$unit_x - 1.0}] $unit_y [expr {$unit_x + 1.0}] [expr {$hub_y + 0.5}]
+    ttd::top_via1 $unit_x $y_in
+    danlay::rect m6 [expr {$unit_x - 0.95}] [expr {$y_in - 0.82}] [expr {$unit_x + 0.95}] [expr {$hub_y + 1.45}]
+    danlay::via_stack $unit_x $y_in 3 5
+    ttd::extend $end(in.da) $y_in
+    danlay::rect m4 0 [expr {$y_in - $wire / 2.0}] $unit_x [expr {$y_in + $wire / 2.0}]
+
+    # net in: M5's drain down over the input pair to the hub
+    set y_cascode [lindex $end(casc.da) 1]
+    set y_drop [expr {$y_cascode - 0.5}]
+    ttd::extend $end(casc.da) $y_drop
+    danlay::via_stack $x(casc.da) $y_drop 3 5
+    ttd::wire m5 $x(casc.da) $y_drop $x(casc.da) $y_in
+    ttd::wire m5 $x(casc.da) $y_in $unit_x $y_in
+
+    # net s7: M7's drain over the source pair, down to M5's source
+    set y_s7 [expr {$y_cascode - 1.2}]
+    set y_over [expr {$source_top + 0.8}]
+    ttd::extend $end(casc.sa) $y_s7
+    danlay::via_stack $x(casc.sa) $y_s7 3 5
+    ttd::wire m5 $x(casc.sa) $y_s7 $x(casc.sa) $y_over
+    ttd::extend $end(src.da) $y_over
+    danlay::via_stack $x(src.da) $y_over 3 4
+    ttd::wire m4 $x(src.da) $y_over $x(casc.sa) $y_over
+    danlay::via_stack $x(casc.sa) $y_over 4 5
+
+    # tracks between the cascode and source pairs
+    set y_out_gap [expr {$cascode_top + 0.6}]
+    set y_s8 [expr {$cascode_top + 1.6}]
+    set y_pc [expr {$cascode_top + 2.6}]
+    set y_pm [expr {$cascode_top + 3.6}]
+
+    # net s8: M8's drain to M6's source
+    ttd::extend $end(casc.sb) $y_s8
+    danlay::via_stack $x(casc.sb) $y_s8 3 4
+    ttd::extend $end(src.db) $y_s8
+    danlay::via_stack $x(src.db) $y_s8 3 4
+    ttd::wire m4 $x(src.db) $y_s8 $x(casc.sb) $y_s8
+
+    # nets pc and pm: the cascode and source gates out to the strip
+    ttd::extend $end(casc.g) $y_pc
+    danlay::via_stack $x(casc.g) $y_pc 3 4
+    ttd::bus $y_pc [list $x(casc.g) m4] [list $x_pc m5]
+    ttd::extend $end(src.g) $y_pm
+    danlay::via_stack $x(src.g) $y_pm 3 4
+    ttd::bus $y_pm [list $x(src.g) m4] [list $x_pm m5]
+
+    # net out: M6's drain and M2's drain join on a trunk that leaves at the right edge
+    set y_out_channel [expr {$channel - 0.8}]
+    set y_out [expr {$bias_height + 1.4}]
+    ttd::extend $end(casc.db) $y_out_gap
+    danlay::via_stack $x(casc.db) $y_out_gap 3 4
+    ttd::bus $y_out_gap [list $x(casc.db) m4] [list $x_out m5]
+    ttd::wire m5 $x_out $y_out_gap $x_out $y_out_channel
+    ttd::extend $end(in.db) $y_out_channel
+    danlay::via_stack $x(in.db) $y_out_channel 3 4
+    ttd::bus $y_out_channel [list $x(in.db) m4] [list $x_out m5]
+    danlay::via_stack $x_out $y_out 4 5
+    danlay::rect m4 $x_out [expr {$y_out - $wire / 2.0}] $right [expr {$y_out + $wire / 2.0}]
+
+    # net vss: the input pair's source and ring, the bank, the bias and the mirrors
+    set y_vss_channel [expr {$channel - 1.6}]
+    set y_mirrors_vss [lindex $pin(mirrors.vss) 1]
+    ttd::extend $end(in.s) $y_vss_channel
+    danlay::via_stack $x(in.s) $y_vss_channel 3 4
+    set ring_x [expr {$centre + 10.0}]
+    set ring_y [expr {$channel + 0.75}]
+    danlay::via_stack $ring_x $ring_y 1 4
+    ttd::wire m4 $ring_x $ring_y $ring_x $y_vss_channel
+    ttd::bus $y_vss_channel [list $x(in.s) m4] [list $x_vss m5]
+    ttd::wire m5 $x_vss $y_vss $x_vss $y_mirrors_vss
+    danlay::via_stack $x_vss $y_vss 4 5
+    ttd::bus $y_mirrors_vss [list $x_vss m5] [list $mirrors_x1 m4]
+    lassign [dict get $labels(bank) vss] x1 y1 x2 y2
+    lassign [ttd::at $bank $x2 [expr {($y1 + $y2) / 2.0}]] bank_vss_x bank_vss_y
+    danlay::rect m1 0.8 [expr {$bank_vss_y - 0.15}] $bank_vss_x [expr {$bank_vss_y + 0.15}]
+    danlay::via_stack 1.0 $bank_vss_y 1 4
+    ttd::wire m4 1.0 $bank_vss_y 1.0 $y_vss
+
+    # net vdd: M7's source, both n-type rings, the bias and the mirrors
+    set y_bias_vdd [lindex $pin(bias.vdd) 1]
+    set y_mirrors_vdd [lindex $pin(mirrors.vdd) 1]
+    ttd::extend $end(src.s) $y_vdd
+    danlay::via_stack $x(src.s) $y_vdd 3 4
+    lassign $tap(casc) tap_x tap_y
+    danlay::via_stack $tap_x $tap_y 1 5
+    ttd::wire m5 $tap_x $tap_y $tap_x $y_vdd
+    danlay::via_stack $tap_x $y_vdd 4 5
+    set tap_x [expr {$centre - 20.0}]
+    set tap_y [expr {$source_top - 0.75}]
+    danlay::via_stack $tap_x $tap_y 1 4
+    ttd::wire m4 $tap_x $tap_y $tap_x $y_vdd
+    danlay::via_stack $x_vdd $y_bias_vdd 4 5
+    ttd::wire m5 $x_vdd $y_bias_vdd $x_vdd $y_vdd
+    danlay::via_stack $x_vdd $y_vdd 4 5
+    ttd::bus $y_mirrors_vdd [list $x_vdd m5] [list $mirrors_x1 m4]
+
+    # net pb: the bias's left edge up the strip to the mirrors
+    lassign $pin(bias.pb) - y_pb
+    lassign $pin(mirrors.pb) - y_pb_mirrors
+    ttd::bus $y_pb [list $x_pb m5] [list $bias_x m4]
+    ttd::wire m5 $x_pb $y_pb $x_pb $y_pb_mirrors
+    ttd::bus $y_pb_mirrors [list $x_pb m5] [list $mirrors_x1 m4]
+
+    # nets pm, pc and vcm: the strip into the mirrors
+    foreach net {pm pc vcm} trunk [list $x_pm $x_pc $x_vcm] {
+        lassign $pin(mirrors.$net) - y_stub
+        set stub($net) $y_stub
+        ttd::bus $y_stub [list $trunk m5] [list $mirrors_x1 m4]
+    }
+    ttd::wire m5 $x_pm $y_pm $x_pm $stub(pm)
+    ttd::wire m5 $x_pc $y_pc $x_pc $stub(pc)
+    set y_vcm [expr {$y_out + 0.8}]
+    ttd::wire m5 $x_vcm $y_vcm $x_vcm $stub(vcm)
+    danlay::via_stack $x_vcm $y_vcm 4 5
+    danlay::rect m4 $x_vcm [expr {$y_vcm - $wire / 2.0}] $right [expr {$y_vcm + $wire / 2.0}]
+
+    # keep the strip's horizontals apart
+    set rows [list $y_pm $y_pc $y_out $y_vcm $y_mirrors_vss $y_mirrors_vdd $y_pb_mirrors \
+        $stub(pm) $stub(pc) $stub(vcm)]
+    foreach a $rows {
+        foreach b $rows {
+            if {$a != $b && abs($a - $b) < 0.79} {
+                error "ttd: strip tracks at $a and $b um are closer than 0.8 um"
+            }
+        }
+    }
+
+    # thermometer bits down to the bottom edge
+    set index 4
+    foreach k {0 1 2 3 4 5 6 7 8 9} {
+        lassign [dict get $labels(bank) b$k] x1 y1 x2 y2
+        lassign [ttd::span $bank [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+        danlay::rect m2 $x1 0 $x2 $y2
+        danlay::pin b$k m2 $x1 0 $x2 0.2 [expr {$index + $k}]
+    }
+
+    # label the ports and the inner nets that benches probe
+    set half [expr {$wire / 2.0}]
+    danlay::pin in m4 0 [expr {$y_in - $half}] 0.6 [expr {$y_in + $half}] 1
+    danlay::pin out m4 [expr {$right - 0.6}] [expr {$y_out - $half}] $right [expr {$y_out + $half}] 2
+    danlay::pin vcm m4 [expr {$right - 0.6}] [expr {$y_vcm - $half}] $right [expr {$y_vcm + $half}] 3
+    danlay::pin vdd m4 0 [expr {$top - $rail}] $right $top 14
+    danlay::pin vss m4 0 0 $right $rail 15
+    ttd::name pb m5 $x_pb [expr {($y_pb + $y_pb_mirrors) / 2.0}]
+    ttd::name pm m5 $x_pm [expr {($y_pm + $stub(pm)) / 2.0}]
+    ttd::name pc m5 $x_pc [expr {($y_pc + $stub(pc)) / 2.0}]
+    ttd::name s7 m5 $x(casc.sa) [expr {($y_s7 + $y_over) / 2.0}]
+    ttd::name s8 m4 [expr {($x(src.db) + $x(casc.sb)) / 2.0}] $y_s8
+
+    select top cell
+    set bbox [box values]
+    save $cell
+    return [dict create cell $cell bbox $bbox ports {in out vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vdd vss}]
+}

@@ -19,13 +19,21 @@ iin 0 in 0
 ehold hold 0 vcm 0 1
 rhold hold out 20
 
+* copy M9 on pb, on a supply of its own so that idd leaves the copy out
+* Hold the copy's drain at 0.3 V, because nb is no label of the top cell. nb sits at 0.21 V to
+* 0.35 V over the corners, and M9 loses only 0.15 % to 0.3 % of its current per 100 mV of drain.
+egate gate 0 xdut.pb 0 1
+xcopy drain gate supply supply sg13_lv_pmos w=24u l=4u ng=6
+vsupply supply 0 {vdd}
+vdrain drain 0 0.3
+
 .control
 set num_threads=1
 
 * code 0
 op
 let idd = -i(vdd)*1e3
-let iref = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
+let iref = i(vdrain)*1e6
 echo "idd_ma = $&idd"
 echo "iref_ua = $&iref"
 let high = v(vdd)

@@ -10,19 +10,28 @@ iin 0 in 0
 ehold hold 0 vcm 0 1
 rhold hold out 20
 
+* copy M9 on pb, on a supply of its own that ramps with vdd
+* Hold the copy's drain at 0.3 V, because nb is no label of the top cell. nb sits at 0.21 V to
+* 0.35 V over the corners, and M9 loses only 0.15 % to 0.3 % of its current per 100 mV of drain.
+* The gate follows pb through a buffer, so the copy adds no load to pb during the start.
+egate gate 0 xdut.pb 0 1
+xcopy drain gate supply supply sg13_lv_pmos w=24u l=4u ng=6
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vdrain drain 0 0.3
+
 .control
 set num_threads=1
 
 * operating point as the reference
 op
-let final = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
+let final = i(vdrain)*1e6
 set final = "$&final"
 
 * start from all-zero nodes, supply ramped in 10 ns and in 100 us
 foreach ramp 10n 100u
   alterparam ramp = $ramp
   reset
-  save @n.xdut.xcore.xm9.nsg13_lv_pmos[ids]
+  save i(vdrain)
 
   * Gear integration, because trapezoidal steps put a false ripple of about 0.6 uA on iref
   option method=gear
@@ -31,7 +40,7 @@ foreach ramp 10n 100u
   else
     tran 10n 150u 0 100n uic
   end
-  let iref = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
+  let iref = i(vdrain)*1e6
   let last = iref[length(iref) - 1]
   let error = abs(last/$final - 1)*100
   echo "iref_ua = $&last"

@@ -1,9 +1,15 @@
 TTD delay drift against a plain CMOS bias
 
-* the cell, and the same signal path on a beta multiplier
+* the cell at full code
 xdut in out vcm vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss ttd
-xref inb outb vcmb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss pbb ttd_core
+
+* the same signal path on a beta multiplier
 xbeta vdd vss pbb ttd_bias_beta
+xmirb pbb pmb pcb vcmb vdd vss ttd_mirrors
+xinb inb outb vss vss ttd_pair_in
+xsrcb pmb s7b s8b vdd vdd ttd_pair_src
+xcascb pcb inb outb s7b s8b vdd ttd_pair_casc
+xbankb inb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss ttd_capbank
 vdd vdd 0 {vdd}
 vss vss 0 0
 

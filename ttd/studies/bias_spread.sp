@@ -14,9 +14,9 @@ set num_threads=1
 op
 
 * PTAT unit current, PMOS line current and input device current in uA
-let unit = abs(@n.xdut.xcore.xm9.nsg13_lv_pmos[ids])*1e6
-let line = abs(@n.xdut.xcore.xm12.nsg13_lv_pmos[ids])*1e6
-let input = abs(@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids])*1e6
+let unit = abs(@n.xdut.xmir.xm9.nsg13_lv_pmos[ids])*1e6
+let line = abs(@n.xdut.xmir.xm12.nsg13_lv_pmos[ids])*1e6
+let input = abs(@n.xdut.xin.xm1.nsg13_lv_nmos[ids])*1e6
 echo "unit_ua = $&unit"
 echo "line_ua = $&line"
 echo "input_ua = $&input"

@@ -14,11 +14,11 @@ set num_threads=1
 op
 
 * the constants of ttd/sizing.tcl (gate_line), in siemens
-let gm5 = @n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[gm]
-let gmb5 = @n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[gmb]
-let gds5 = @n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[gds]
-let gds7 = @n.xdut.xcore.xsrc.xm7.nsg13_lv_pmos[gds]
-let g_pc = @n.xdut.xcore.xm15.nsg13_lv_pmos[gm] + @n.xdut.xcore.xm15.nsg13_lv_pmos[gds] + @n.xdut.xcore.xm16.nsg13_lv_nmos[gds]
+let gm5 = @n.xdut.xcasc.xm5.nsg13_lv_pmos[gm]
+let gmb5 = @n.xdut.xcasc.xm5.nsg13_lv_pmos[gmb]
+let gds5 = @n.xdut.xcasc.xm5.nsg13_lv_pmos[gds]
+let gds7 = @n.xdut.xsrc.xm7.nsg13_lv_pmos[gds]
+let g_pc = @n.xdut.xmir.xm15.nsg13_lv_pmos[gm] + @n.xdut.xmir.xm15.nsg13_lv_pmos[gds] + @n.xdut.xmir.xm16.nsg13_lv_nmos[gds]
 echo "gm5 = $&gm5"
 echo "gmb5 = $&gmb5"
 echo "gds5 = $&gds5"

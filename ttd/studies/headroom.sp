@@ -36,31 +36,31 @@ set xm12 = 1e3
 foreach shift 0 -0.05 0.05
   alter vshift dc = $shift
   op
-  let margin = abs(@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss])
+  let margin = abs(@n.xdut.xin.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xin.xm1.nsg13_lv_nmos[vdss])
   let least = min($xm1, margin)
   set xm1 = "$&least"
-  let margin = abs(@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss])
+  let margin = abs(@n.xdut.xin.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xin.xm2.nsg13_lv_nmos[vdss])
   let least = min($xm2, margin)
   set xm2 = "$&least"
-  let margin = abs(@n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcasc.xm5.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xcasc.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcasc.xm5.nsg13_lv_pmos[vdss])
   let least = min($xm5, margin)
   set xm5 = "$&least"
-  let margin = abs(@n.xdut.xcore.xcasc.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcasc.xm6.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xcasc.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcasc.xm6.nsg13_lv_pmos[vdss])
   let least = min($xm6, margin)
   set xm6 = "$&least"
-  let margin = abs(@n.xdut.xcore.xsrc.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrc.xm7.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xsrc.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsrc.xm7.nsg13_lv_pmos[vdss])
   let least = min($xm7, margin)
   set xm7 = "$&least"
-  let margin = abs(@n.xdut.xcore.xsrc.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrc.xm8.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xsrc.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsrc.xm8.nsg13_lv_pmos[vdss])
   let least = min($xm8, margin)
   set xm8 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm11.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xm11.nsg13_lv_nmos[vdss])
+  let margin = abs(@n.xdut.xmir.xm11.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmir.xm11.nsg13_lv_nmos[vdss])
   let least = min($xm11, margin)
   set xm11 = "$&least"
-  let margin = abs(@n.xdut.xcore.xm11c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xm11c.nsg13_lv_nmos[vdss])
+  let margin = abs(@n.xdut.xmir.xm11c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmir.xm11c.nsg13_lv_nmos[vdss])
   let least = min($xm11c, margin)
   set xm11c = "$&least"
-  let margin = abs(@n.xdut.xcore.xm12.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm12.nsg13_lv_pmos[vdss])
+  let margin = abs(@n.xdut.xmir.xm12.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmir.xm12.nsg13_lv_pmos[vdss])
   let least = min($xm12, margin)
   set xm12 = "$&least"
 end

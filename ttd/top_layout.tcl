@@ -18,6 +18,29 @@ proc ttd::top_via2 {x y} {
     danlay::rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
 }
 
+# Stack via arrays between two metal levels at a centre point
+# A via area of 1.02 um takes three by three cuts, which cuts a level's
+# resistance from 9 ohm for one cut to 1 ohm.
+proc ttd::via_block {x y from to {size 1.02}} {
+    set x [danlay::snap $x]
+    set y [danlay::snap $y]
+    set cut [expr {$size / 2.0}]
+    set pad [expr {$cut + 0.1}]
+    for {set level $from} {$level < $to} {incr level} {
+        foreach layer [list m$level m[expr {$level + 1}]] {
+            danlay::rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+        danlay::rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# Paint a wide strap between two points on one axis
+proc ttd::strap {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    danlay::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
 # Label a net on a wire without making it a port
 proc ttd::name {net layer x y} {
     set x [danlay::snap $x]
@@ -54,7 +77,7 @@ proc ttd::top {cell} {
     set pitch [expr {($bank_x2 - $bank_x1) / 7.0}]
     set unit_x [expr {$bank_x1 + 3.5 * $pitch}]
     set unit_y [expr {$bank_y1 + 2.5 * $pitch}]
-    set centre [expr {$unit_x + 1.0}]
+    set centre [expr {$unit_x + 1.6}]
     set hub_y [expr {$bank_y2 + 4.0}]
     set channel [expr {$hub_y + 4.6}]
     set input [ttd::put ttd_pair_in in 0 $centre [expr {$channel + 1.4}]]
@@ -101,16 +124,38 @@ proc ttd::top {cell} {
     set y_vss [expr {$rail / 2.0}]
     set y_vdd [expr {$top - $rail / 2.0}]
 
+    # double both rails on Metal5, short of the mirrors, whose own Metal5 reaches their rails
+    # The sources of M7 and M8 see the reference's vdd through the top rail, and each
+    # millivolt between them moves the signal current by about 3 %.
+    set doubled [expr {$mirrors_x1 - 1.0}]
+    danlay::rect m5 0 0 $bias_x $rail
+    danlay::rect m5 0 [expr {$top - $rail}] $doubled $top
+    for {set step 2.0} {$step < $doubled - 1.0} {set step [expr {$step + 8.0}]} {
+        if {$step < $bias_x - 1.0 && abs($step - $strip - 1.2) > 2.0} {
+            ttd::via_block $step $y_vss 4 5
+        }
+        ttd::via_block $step $y_vdd 4 5
+    }
+
     # choose the strip's trunks
-    set x_vss [expr {$strip + 0.4}]
-    set x_pb [expr {$strip + 1.4}]
+    set x_vss [expr {$strip + 1.2}]
+    set x_pb [expr {$strip + 3.2}]
     set x_vdd [expr {$mirrors_x1 - 6.0}]
     set x_pm [expr {$mirrors_x1 - 4.0}]
     set x_pc [expr {$mirrors_x1 - 3.0}]
     set x_vcm [expr {$mirrors_x1 - 2.0}]
     set x_out [expr {$centre + 8.0}]
 
-    # net in: the bank's top plate through TopMetal2 to a hub above the bank
+    # net in: M1's diode lead onto a wide strap that leaves at the left edge
+    # The strap and the via arrays keep the series resistance ahead of M1 to a few
+    # ohms, because it adds straight to R_in.
+    set y_da [expr {$channel - 1.0}]
+    set x_da [expr {$x(in.da) - 0.6}]
+    danlay::rect m3 [expr {$x(in.da) - 0.305}] $y_da [expr {$x(in.da) + 0.305}] [lindex $end(in.da) 1]
+    ttd::via_block $x_da $y_da 3 5
+    danlay::rect m4 0 [expr {$y_da - 1.0}] $x_da [expr {$y_da + 1.0}]
+
+    # net in: the bank's top plate through TopMetal2 to a hub below the strap
     # The dummy units' top plates ring the bank on TopMetal1, so the active plate is
     # reached from above on TopMetal2.
     set y_in [expr {$hub_y - 1.6}]
@@ -119,17 +164,14 @@ proc ttd::top {cell} {
     danlay::rect m7 [expr {$unit_x - 1.0}] $unit_y [expr {$unit_x + 1.0}] [expr {$hub_y + 0.5}]
     ttd::top_via1 $unit_x $y_in
     danlay::rect m6 [expr {$unit_x - 0.95}] [expr {$y_in - 0.82}] [expr {$unit_x + 0.95}] [expr {$hub_y + 1.45}]
-    danlay::via_stack $unit_x $y_in 3 5
-    ttd::extend $end(in.da) $y_in
-    danlay::rect m4 0 [expr {$y_in - $wire / 2.0}] $unit_x [expr {$y_in + $wire / 2.0}]
+    ttd::strap m5 1.0 $unit_x $y_in $x_da $y_da
 
-    # net in: M5's drain down over the input pair to the hub
+    # net in: M5's drain down over the input pair to the strap
     set y_cascode [lindex $end(casc.da) 1]
     set y_drop [expr {$y_cascode - 0.5}]
     ttd::extend $end(casc.da) $y_drop
     danlay::via_stack $x(casc.da) $y_drop 3 5
-    ttd::wire m5 $x(casc.da) $y_drop $x(casc.da) $y_in
-    ttd::wire m5 $x(casc.da) $y_in $unit_x $y_in
+    ttd::wire m5 $x(casc.da) $y_drop $x(casc.da) $y_da
 
     # net s7: M7's drain over the source pair, down to M5's source
     set y_s7 [expr {$y_cascode - 1.2}]
@@ -164,31 +206,41 @@ proc ttd::top {cell} {
     ttd::bus $y_pm [list $x(src.g) m4] [list $x_pm m5]
 
     # net out: M6's drain and M2's drain join on a trunk that leaves at the right edge
-    set y_out_channel [expr {$channel - 0.8}]
+    set y_out_channel [expr {$channel - 1.0}]
     set y_out [expr {$bias_height + 1.4}]
     ttd::extend $end(casc.db) $y_out_gap
     danlay::via_stack $x(casc.db) $y_out_gap 3 4
     ttd::bus $y_out_gap [list $x(casc.db) m4] [list $x_out m5]
     ttd::wire m5 $x_out $y_out_gap $x_out $y_out_channel
-    ttd::extend $end(in.db) $y_out_channel
-    danlay::via_stack $x(in.db) $y_out_channel 3 4
-    ttd::bus $y_out_channel [list $x(in.db) m4] [list $x_out m5]
+    set x_db [expr {$x(in.db) + 0.6}]
+    danlay::rect m3 [expr {$x(in.db) - 0.305}] $y_out_channel [expr {$x(in.db) + 0.305}] [lindex $end(in.db) 1]
+    ttd::via_block $x_db $y_out_channel 3 4
+    ttd::strap m4 1.0 $x_db $y_out_channel $x_out $y_out_channel
+    ttd::via_block $x_out $y_out_channel 4 5
     danlay::via_stack $x_out $y_out 4 5
     danlay::rect m4 $x_out [expr {$y_out - $wire / 2.0}] $right [expr {$y_out + $wire / 2.0}]
 
     # net vss: the input pair's source and ring, the bank, the bias and the mirrors
-    set y_vss_channel [expr {$channel - 1.6}]
+    # The sources of M1 and M2 share this path, so its resistance counts twice in R_in.
+    set y_vss_channel [expr {$channel - 3.2}]
     set y_mirrors_vss [lindex $pin(mirrors.vss) 1]
-    ttd::extend $end(in.s) $y_vss_channel
-    danlay::via_stack $x(in.s) $y_vss_channel 3 4
+    set x_s [expr {$x(in.s) + 0.6}]
+    danlay::rect m3 [expr {$x(in.s) - 0.305}] $y_vss_channel [expr {$x(in.s) + 0.305}] [lindex $end(in.s) 1]
+    ttd::via_block $x_s $y_vss_channel 3 4
     set ring_x [expr {$centre + 10.0}]
     set ring_y [expr {$channel + 0.75}]
     danlay::via_stack $ring_x $ring_y 1 4
     ttd::wire m4 $ring_x $ring_y $ring_x $y_vss_channel
-    ttd::bus $y_vss_channel [list $x(in.s) m4] [list $x_vss m5]
-    ttd::wire m5 $x_vss $y_vss $x_vss $y_mirrors_vss
-    danlay::via_stack $x_vss $y_vss 4 5
-    ttd::bus $y_mirrors_vss [list $x_vss m5] [list $mirrors_x1 m4]
+    ttd::strap m4 2.0 $x_s $y_vss_channel $x_vss $y_vss_channel
+    danlay::rect m5 [expr {$x_vss - 1.0}] 0 [expr {$x_vss + 1.0}] [expr {$y_vss_channel + 1.0}]
+    ttd::via_block $x_vss [expr {$y_vss_channel - 0.5}] 4 5
+    ttd::via_block $x_vss [expr {$y_vss_channel + 0.5}] 4 5
+    foreach offset {-0.55 0.55} {
+        ttd::via_block [expr {$x_vss + $offset}] 0.8 4 5 0.61
+    }
+    ttd::strap m5 1.2 $x_vss $y_vss_channel $x_vss $y_mirrors_vss
+    ttd::via_block $x_vss $y_mirrors_vss 4 5
+    ttd::strap m4 1.2 $x_vss $y_mirrors_vss $mirrors_x1 $y_mirrors_vss
     lassign [dict get $labels(bank) vss] x1 y1 x2 y2
     lassign [ttd::at $bank $x2 [expr {($y1 + $y2) / 2.0}]] bank_vss_x bank_vss_y
     danlay::rect m1 0.8 [expr {$bank_vss_y - 0.15}] $bank_vss_x [expr {$bank_vss_y + 0.15}]
@@ -198,8 +250,10 @@ proc ttd::top {cell} {
     # net vdd: M7's source, both n-type rings, the bias and the mirrors
     set y_bias_vdd [lindex $pin(bias.vdd) 1]
     set y_mirrors_vdd [lindex $pin(mirrors.vdd) 1]
-    ttd::extend $end(src.s) $y_vdd
-    danlay::via_stack $x(src.s) $y_vdd 3 4
+    set y_strap [expr {$source_top + 2.5}]
+    danlay::rect m3 [expr {$x(src.s) - 0.305}] $source_top [expr {$x(src.s) + 0.305}] $y_strap
+    ttd::via_block $x(src.s) $y_strap 3 5
+    danlay::rect m5 [expr {$x(src.s) - 0.61}] [expr {$y_strap - 0.61}] [expr {$x(src.s) + 0.61}] $top
     lassign $tap(casc) tap_x tap_y
     danlay::via_stack $tap_x $tap_y 1 5
     ttd::wire m5 $tap_x $tap_y $tap_x $y_vdd
@@ -208,10 +262,10 @@ proc ttd::top {cell} {
     set tap_y [expr {$source_top - 0.75}]
     danlay::via_stack $tap_x $tap_y 1 4
     ttd::wire m4 $tap_x $tap_y $tap_x $y_vdd
-    danlay::via_stack $x_vdd $y_bias_vdd 4 5
-    ttd::wire m5 $x_vdd $y_bias_vdd $x_vdd $y_vdd
-    danlay::via_stack $x_vdd $y_vdd 4 5
-    ttd::bus $y_mirrors_vdd [list $x_vdd m5] [list $mirrors_x1 m4]
+    ttd::via_block $x_vdd $y_bias_vdd 4 5
+    ttd::strap m5 1.2 $x_vdd $y_bias_vdd $x_vdd $y_vdd
+    ttd::via_block $x_vdd $y_vdd 4 5
+    ttd::strap m4 1.2 $x_vdd $y_mirrors_vdd $mirrors_x1 $y_mirrors_vdd
 
     # net pb: the bias's left edge up the strip to the mirrors
     lassign $pin(bias.pb) - y_pb
@@ -255,7 +309,7 @@ proc ttd::top {cell} {
 
     # label the ports and the inner nets that benches probe
     set half [expr {$wire / 2.0}]
-    danlay::pin in m4 0 [expr {$y_in - $half}] 0.6 [expr {$y_in + $half}] 1
+    danlay::pin in m4 0 [expr {$y_da - 1.0}] 0.6 [expr {$y_da + 1.0}] 1
     danlay::pin out m4 [expr {$right - 0.6}] [expr {$y_out - $half}] $right [expr {$y_out + $half}] 2
     danlay::pin vcm m4 [expr {$right - 0.6}] [expr {$y_vcm - $half}] $right [expr {$y_vcm + $half}] 3
     danlay::pin vdd m4 0 [expr {$top - $rail}] $right $top 14

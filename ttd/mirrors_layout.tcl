@@ -118,7 +118,7 @@ proc ttd::mirrors {cell} {
     # XM9 and XM13 are split over three rows of two units each, and XM10, XM11
     # and XM16 over two rows, so that the cell stays 50 um wide next to XCPC.
     danlay::mirror ${cell}_pb -device pmos -w 4 -l 4 -ratios {2 2} -pattern cc -dummies 0 -diode 0
-    danlay::mirror ${cell}_nb1 -device nmos -w 4 -l 2 -ratios {2 5 1} -dummies 0 -diode 0
+    danlay::mirror ${cell}_nb1 -device nmos -w 4 -l 2 -ratios {2 6 1} -dummies 0 -diode 0
     danlay::mirror ${cell}_nb2 -device nmos -w 4 -l 2 -ratios {1 5 2} -dummies 0 -diode 0
     danlay::mirror ${cell}_pm -device pmos -w 4 -l 1 -ratios {4 2} -pattern cc -diode 0
     foreach block {pb nb1 nb2 pm} {
@@ -134,7 +134,7 @@ proc ttd::mirrors {cell} {
     set kit(cap_a) [ttd::kit pmos 10 10 4 down]
     set kit(cap_b) [ttd::kit pmos 10 10 4 up]
     set kit(m10c) [ttd::kit nmos 2 0.5 3 up]
-    set kit(m11c) [ttd::kit nmos 2 0.5 10 up]
+    set kit(m11c) [ttd::kit nmos 2 0.5 12 up]
     set kit(m14) [ttd::kit nmos 2 4 1 up]
     set kit(m1r) [ttd::kit nmos 4 0.3 1 up]
     set kit(m12c) [ttd::kit pmos 1.6 0.5 2 down]

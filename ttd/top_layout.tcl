@@ -231,8 +231,12 @@ proc ttd::top {cell} {
     set ring_y [expr {$channel + 0.75}]
     danlay::via_stack $ring_x $ring_y 1 4
     ttd::wire m4 $ring_x $ring_y $ring_x $y_vss_channel
-    ttd::strap m4 2.0 $x_s $y_vss_channel $x_vss $y_vss_channel
-    danlay::rect m5 [expr {$x_vss - 1.0}] 0 [expr {$x_vss + 1.0}] [expr {$y_vss_channel + 1.0}]
+    foreach layer {m4 m5} {
+        ttd::strap $layer 2.0 $x_s $y_vss_channel $x_vss $y_vss_channel
+        danlay::rect $layer [expr {$x_vss - 1.0}] 0 [expr {$x_vss + 1.0}] [expr {$y_vss_channel + 1.0}]
+    }
+    ttd::via_block [expr {$x_s + 1.6}] $y_vss_channel 4 5
+    ttd::via_block [expr {($x_s + $x_vss) / 2.0}] $y_vss_channel 4 5
     ttd::via_block $x_vss [expr {$y_vss_channel - 0.5}] 4 5
     ttd::via_block $x_vss [expr {$y_vss_channel + 0.5}] 4 5
     foreach offset {-0.55 0.55} {
@@ -251,9 +255,10 @@ proc ttd::top {cell} {
     set y_bias_vdd [lindex $pin(bias.vdd) 1]
     set y_mirrors_vdd [lindex $pin(mirrors.vdd) 1]
     set y_strap [expr {$source_top + 2.5}]
-    danlay::rect m3 [expr {$x(src.s) - 0.305}] $source_top [expr {$x(src.s) + 0.305}] $y_strap
-    ttd::via_block $x(src.s) $y_strap 3 5
-    danlay::rect m5 [expr {$x(src.s) - 0.61}] [expr {$y_strap - 0.61}] [expr {$x(src.s) + 0.61}] $top
+    set x_strap [expr {$x(src.s) - 0.6}]
+    danlay::rect m3 [expr {$x(src.s) - 1.5}] $source_top [expr {$x(src.s) + 0.305}] [expr {$y_strap + 0.61}]
+    ttd::via_block $x_strap $y_strap 3 5
+    danlay::rect m5 [expr {$x_strap - 1.0}] [expr {$y_strap - 0.61}] [expr {$x_strap + 1.0}] $top
     lassign $tap(casc) tap_x tap_y
     danlay::via_stack $tap_x $tap_y 1 5
     ttd::wire m5 $tap_x $tap_y $tap_x $y_vdd
@@ -312,7 +317,9 @@ proc ttd::top {cell} {
     danlay::pin in m4 0 [expr {$y_da - 1.0}] 0.6 [expr {$y_da + 1.0}] 1
     danlay::pin out m4 [expr {$right - 0.6}] [expr {$y_out - $half}] $right [expr {$y_out + $half}] 2
     danlay::pin vcm m4 [expr {$right - 0.6}] [expr {$y_vcm - $half}] $right [expr {$y_vcm + $half}] 3
-    danlay::pin vdd m4 0 [expr {$top - $rail}] $right $top 14
+    # Centre the vdd pin on the source pair, which draws most of the supply current, so that
+    # its sources and the reference M12 in the mirrors sit within a millivolt of each other.
+    danlay::pin vdd m4 0 [expr {$top - $rail}] [expr {2.0 * $x(src.s)}] $top 14
     danlay::pin vss m4 0 0 $right $rail 15
     ttd::name pb m5 $x_pb [expr {($y_pb + $y_pb_mirrors) / 2.0}]
     ttd::name pm m5 $x_pm [expr {($y_pm + $stub(pm)) / 2.0}]

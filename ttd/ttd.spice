@@ -22,8 +22,8 @@ xbank in b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vss ttd_capbank
 xm9 nb pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6
 xm10 d10 nb vss vss sg13_lv_nmos w=12u l=2u ng=3
 xm10c nb nc d10 vss sg13_lv_nmos w=6u l=0.5u ng=3
-xm11 d11 nb vss vss sg13_lv_nmos w=40u l=2u ng=10
-xm11c pm nc d11 vss sg13_lv_nmos w=20u l=0.5u ng=10
+xm11 d11 nb vss vss sg13_lv_nmos w=44u l=2u ng=11
+xm11c pm nc d11 vss sg13_lv_nmos w=24u l=0.5u ng=12
 xm12 s12 pm vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xm12c pm pc s12 vdd sg13_lv_pmos w=3.2u l=0.5u ng=2
 

@@ -106,7 +106,7 @@ proc ttd::bias {cell} {
     # upper row is turned by 180 degrees, so that every device has its
     # centroid at the centre of the two rows.
     danlay::npnarray ${cell}_npn -ratio 8
-    set resistor [ttd::rppd_device ${cell}_rppd 1 34]
+    set resistor [ttd::rppd_device ${cell}_rppd 1 32.9]
     foreach row {low high} {
         danlay::mirror ${cell}_pm_$row -device pmos -w 4 -l 4 -ratios {3 3 3} -diode 0
     }
@@ -142,9 +142,9 @@ proc ttd::bias {cell} {
     lassign [ttd::span $npn $box(npn)] - - npn_right npn_top
     set r_y [expr {$npn_top + 1.7}]
     set resistor_at [ttd::put $resistor r 90 0.61 [expr {$r_y + 0.5}]]
-    # the PCell's contact heads are centred 0.28 um beyond its 34 um body
+    # the PCell's contact heads are centred 0.28 um beyond its 32.9 um body
     set r_left [lindex [ttd::at $resistor_at 0.5 -0.28] 0]
-    set r_right [lindex [ttd::at $resistor_at 0.5 34.28] 0]
+    set r_right [lindex [ttd::at $resistor_at 0.5 33.18] 0]
 
     # stack the right column: pair, XM10, load, XM12, tail
     # XM10's n-well abuts the load's, and 0.8 um keeps it off the pair's ptap.

@@ -76,7 +76,7 @@ XQ8e q8 q8 vss vss npn13G2
 XQ8f q8 q8 vss vss npn13G2
 XQ8g q8 q8 vss vss npn13G2
 XQ8h q8 q8 vss vss npn13G2
-XR b q8 vss rppd w=1u l=34u
+XR b q8 vss rppd w=1u l=32.9u
 
 * Keep every PMOS finger at 4 um or less. The lv PMOS model loses current on
 * wider single fingers (a 48 um finger carries a fraction of its 4 um share).

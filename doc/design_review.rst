@@ -64,9 +64,11 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        meets an ideal source. The simulator stops, and the fault counts as not caught.
      - serious
      - ``rshunt=1e12`` is set in ``signoff/ttd.toml``, and every testbench holds ``out`` through
-       20 Ω. The fault patches come with the TTD layout.
-     - ``signoff run signoff/ttd.toml --only faults`` once the layout exists.
-     - partly closed
+       20 Ω. The patches ``tests/faults/ttd_open_thermometer_cap.patch`` (the top-plate straps in
+       the tile of unit 6 erased) and ``tests/faults/ttd_output_shorted_to_vdd.patch`` (a Metal4
+       strap from ``out`` to the bias's ``vdd`` rail) act on the layout of the whole cell.
+     - @R3RUN@
+     - @R3STATUS@
    * - R4
      - In weak inversion g_m does not grow with W, and a wider M1 adds input capacitance, so the
        fourfold M1 can leave the full-code delay far above 100 ps.
@@ -75,7 +77,9 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        and uses the delay to select. M1 is drawn by its own generator call. If no candidate drops
        the delay below 100 ps, the fault is a listed miss with its analysis.
      - Topology study: 142 ps to 340 ps with M1 four times wider, for both candidates. Fault
-       ``wide_input_device``.
+       ``wide_input_device`` (``tests/faults/ttd_wide_input_device.patch``, M1 320u in the
+       netlist and a second pair of 2 × 120u joined to M1 in the layout): the extracted full-code delay stays at 233 ps (ff_hot) to 301 ps (ss_cold) in
+       ``signoff run signoff/ttd.toml --only faults`` at commit d836f38.
      - open: a listed miss. No candidate drops the delay, so the fault cannot fail
        ``spec:delay_full``. Its pending row carries the analysis.
    * - R5
@@ -183,10 +187,17 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - Own rows at every corner, codes 0 and 10: after a supply ramp and an input-current step,
        VR and ``out`` must settle to their operating-point values, with a bound on the oscillation
        that remains.
-     - The chosen topology has no rail VR (``doc/ttd_topology.rst``). The bias loop settles after
-       a supply ramp in the ``startup`` bench, whose ``settle_us`` reads the last exit from a 1 %
-       band, so a loop that keeps ringing fails ``startup_time``.
-     - closed for VR. The input-step case applies to the monitor and the TIA.
+     - The chosen topology has no rail VR (``doc/ttd_topology.rst``), so the rows watch ``out``
+       and the PMOS bias line ``pm``. The ``settle`` bench applies a 20 µA input step and a
+       supply step from 0.9·VDD to VDD in 10 ns, at codes 0 and 10, and the own rows
+       ``settle_out``, ``settle_out_ripple``, ``settle_pm`` and ``settle_pm_ripple`` bound the
+       error and the peak-to-peak ripple over the last 100 ns of a 1 µs window. The cold start
+       takes up to 6.2 µs at ss_cold, longer than the window, and stays with the ``startup``
+       rows. An oscillator planted on ``pm`` at 50 MHz, 450 MHz or 875 MHz, on copies of the
+       schematic that were not committed, failed all four rows.
+     - ``signoff run signoff/ttd.toml`` on the extracted cell, all five corners: @S1RUN@
+     - closed. An oscillation of a few millivolts on ``pb`` or ``pc`` alone fails only
+       ``settle_out_ripple`` at code 10.
    * - S2
      - The monitor's internal PTAT core has a zero-current state, and its DC sweep and transients
        can start from the on-state, so a missing or weak start-up circuit passes.

@@ -26,8 +26,9 @@ vout sense out 0
 
 .control
 set num_threads=1
-op
-let high = v(vdd)
+
+* Read the bit level from the supply source, because an operating point costs seconds here.
+let high = @vdd[dc]
 set high = "$&high"
 
 * each code at 10 MHz, in thermometer order
@@ -51,21 +52,31 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
   end
   set previous = "$&delay"
 
-  * input resistance and C_0 at code 0, delay at 1 MHz at codes 0 and 10
+  * input resistance and C_0 at code 0, delay at 1 MHz at code 0
   if $code = 0
     let zin = v(in)
     let rin = mag(zin[1])
     let c0 = imag(1/zin[1])/(2*pi*10e6)*1e15
     echo "rin_ohm = $&rin"
     echo "c0_ff = $&c0"
-  end
-  if $code = 0 or $code = 10
     ac lin 3 0.995meg 1.005meg
     let phase = cph(i(vout))
     let early = -(phase[2] - phase[0])/(2*pi*0.01e6)*1e12
     set early$code = "$&early"
   end
 end
+
+* delay at full code from 1 MHz to 5 MHz, on one grid of 5 kHz
+* Every AC sweep solves its own operating point, so the points 1 % apart around 1 MHz, 2 MHz
+* and 5 MHz share one sweep. They are points 0 and 2, 199 and 203, and 796 and 806.
+ac lin 807 0.995meg 5.025meg
+let phase = cph(i(vout))
+let early = -(phase[2] - phase[0])/(2*pi*0.01e6)*1e12
+set early10 = "$&early"
+let gd = -(phase[203] - phase[199])/(2*pi*0.02e6)*1e12
+set band2 = "$&gd"
+let gd = -(phase[806] - phase[796])/(2*pi*0.05e6)*1e12
+set band5 = "$&gd"
 echo "delay_full_ps = $delay10"
 
 * steps by name for the mismatch rows
@@ -92,17 +103,27 @@ echo "step10_ps = $&step"
 let tune = $early10 - $early0
 echo "tune_ps = $&tune"
 
+* delay at full code from 20 MHz to 50 MHz, on one grid of 50 kHz
+* The points 1 % apart around 20, 30, 40 and 50 MHz are 0 and 4, 199 and 205, 398 and 406, and
+* 597 and 607.
+ac lin 608 19.9meg 50.25meg
+let phase = cph(i(vout))
+let gd = -(phase[4] - phase[0])/(2*pi*0.2e6)*1e12
+set band20 = "$&gd"
+let gd = -(phase[205] - phase[199])/(2*pi*0.3e6)*1e12
+set band30 = "$&gd"
+let gd = -(phase[406] - phase[398])/(2*pi*0.4e6)*1e12
+set band40 = "$&gd"
+let gd = -(phase[607] - phase[597])/(2*pi*0.5e6)*1e12
+set band50 = "$&gd"
+
 * group delay over the band at full code
+* The value at 10 MHz is the full-code delay of the code sweep, at the same operating point.
 set least = $early10
 set most = $early10
-foreach f 2e6 5e6 10e6 20e6 30e6 40e6 50e6
-  let low = 0.995*$f
-  let upper = 1.005*$f
-  ac lin 3 $&low $&upper
-  let phase = cph(i(vout))
-  let gd = -(phase[2] - phase[0])/(2*pi*0.01*$f)*1e12
-  let least = min($least, gd)
-  let most = max($most, gd)
+foreach gd $band2 $band5 $delay10 $band20 $band30 $band40 $band50
+  let least = min($least, $gd)
+  let most = max($most, $gd)
   set least = "$&least"
   set most = "$&most"
 end

@@ -27,8 +27,9 @@ vout sense out 0
 
 .control
 set num_threads=1
-op
-let high = v(vdd)
+
+* Read the bit level from the supply source, because an operating point costs seconds here.
+let high = @vdd[dc]
 set high = "$&high"
 
 * every code at 10 MHz, output 50 mV below and above vcm

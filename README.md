@@ -20,7 +20,7 @@ On a machine with the tools below, these two commands do the whole set-up and ru
 | `make test` | runs the unit test suites (`tests/all.tcl`) and ends with `N passed, N failed` |
 
 `make all` builds without signing off, `make ttd` redraws only the TTD cells, `make check-guard`
-proves that each TTD pair sits in its guard ring, and `make studies` runs the switch sizing, PMOS
+proves that each pair inside the TTD cell sits in its guard ring, and `make studies` runs the switch sizing, PMOS
 finger and input topology studies. CI runs `.ci/run`, which installs the Debian packages it uses, runs
 `make all`, the tests and every `signoff run`, and prints `signoff/pending` and `tests/misses`.
 
@@ -35,7 +35,7 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | configuration | cells | last line now |
 |---|---|---|
 | `signoff/primitives.toml` | the smoke cells of every generator (`smoke_cap*`, `smoke_guard_*`, `smoke_cc_*`, `smoke_mr_*`, `smoke_npn*`) | `SIGNOFF PASS` |
-| `signoff/ttd.toml` | `ttd` (schematic only), `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias` | `SIGNOFF OPEN` (the TTD has no layout yet, and its faults, Verilog-A model and layout rows are pending) |
+| `signoff/ttd.toml` | `ttd`, `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias`, `ttd_mirrors` | `SIGNOFF OPEN` (the Verilog-A model and the wide-input fault are pending) |
 
 The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
 the locked specification.
@@ -127,9 +127,10 @@ ring, each with a 3 µm switch. It is drawn by `ttd/layout.tcl` and its netlist 
 
 ## TTD cell
 
-`ttd` is the tunable current-mode delay cell of `ttd/ttd.spice`. A diode-connected NMOS on `in`,
-fed by a cascoded PMOS source, sets R_in (247.7 Ω at tt), and the capacitor bank on `in` sets the
-delay. The output device copies the input current to `out`. A PTAT bias on a 1:8 npn13G2 pair
+`ttd` is the tunable current-mode delay cell of `ttd/ttd.spice`, laid out whole by `make ttd`
+(134.8 µm × 103.8 µm) and signed off on its extracted RC netlist. A diode-connected NMOS on `in`,
+fed by a cascoded PMOS source, sets R_in (245.5 Ω at tt on the extracted cell), and the capacitor
+bank on `in` sets the delay. The output device copies the input current to `out`. A PTAT bias on a 1:8 npn13G2 pair
 feeds every current. Why the input is NMOS-only rather than the paper's complementary pair is
 explained in `doc/ttd_topology.rst`.
 
@@ -150,7 +151,8 @@ The testbenches are in `ttd/benches/`. Each holds `out` through 20 Ω at `vcm`, 
 | `vdd` | `delay_change_pct` for VDD from 1.08 V to 1.32 V |
 | `op` | `idd_ma` at codes 0 and 10, `iref_ua` |
 | `startup` | `iref_ua`, `iref_error_pct`, `settle_us` for VDD ramps of 10 ns and 100 µs from all-zero nodes |
-| `ripple` | `spur_rejection_db` with a 50 mV, 100 MHz square on VDD |
+| `ripple` | `spur_rejection_db` with a 50 mV, 100 MHz square on VDD (not listed in `signoff/ttd.toml`: one run on the extracted netlist takes more than 30 minutes) |
+| `settle` | `out_error_pct`, `out_ripple_pct`, `pm_error_mv`, `pm_ripple_mv` over the last 100 ns of 1 µs after a 20 µA input step and a supply step, at codes 0 and 10 |
 | `temp` | `drift_ratio` against a beta-multiplier bias kept in the bench |
 | `level` | `gain_db` with `out` 50 mV below and above `vcm` |
 
@@ -172,6 +174,7 @@ sits in its ring.
 | `ttd_pair_in` | M1 80u/0.3u (20 fingers, diode), M2 84u/0.3u (21 fingers) | `ccpair` ABBA, mirror wiring, M2's extra finger at the centre, ptap ring | 37.2 × 7.2 |
 | `ttd_pair_casc` | M5, M6 32u/0.5u (8 fingers each) | `ccpair` two rows, cascode wiring, ntap ring | 14.3 × 13.1 |
 | `ttd_pair_src` | M7 160u/1u (40 fingers), M8 168u/1u (42 fingers) | `ccpair` two rows, source wiring, one extra finger of M8 at the centre of each row, ntap ring | 66.4 × 13.1 |
+| `ttd_mirrors` | M9 to M16 with the cascodes M10c, M11c and M12c, XCPC, and the output-level replica M1r, M7r, M5r | `mirror` rows and kit devices, drawn by `ttd/mirrors_layout.tcl` | 50.1 × 43.4 |
 | `ttd_bias` | PTAT core Q1 and Q8a to Q8h with the rppd, core mirror XM1/XM2/XM9, error amplifier XM3 to XM6, tail mirror XM7/XM8/XM11, start-up XM10/XM12 | `npnarray` 1:8, `mirror` and `ccpair` cells, kit devices, and the rppd from the kit's KLayout PCell (`danlay/pcell.py`); drawn by `ttd/bias_layout.tcl` | 64.3 × 56.8 |
 
 Each pair has its own row, the current ratio at equal terminal voltages on the extracted RC
@@ -199,5 +202,6 @@ fingers, where it must read (22/20)/(21/20) − 1 = 4.762 %, and it read 4.7619 
 | `doc/primitives.rst` | the guard ring, MOS pair, mirror and npn13G2 array generators, the guard-ring check and the smoke cells |
 | `doc/ttd_capbank.rst` | the capacitor bank, its switch sizing and its measured steps |
 | `doc/ttd_topology.rst` | the input topology study and the choice of the NMOS-only input |
+| `doc/ttd.rst` | the TTD cell as a user guide: ports, floorplan, parasitics and its sign-off table |
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |
 | `doc/timing.rst` | wall times of the build, the tests and each sign-off run on two cores |

@@ -12,7 +12,8 @@ NMOS-only topology (``doc/ttd_topology.rst``), held on the proposed cell before 
 The reviewer read the plan, the locked specification and a description of the proposed cell, and
 ran no simulation.
 
-Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
+Rows L1 to L4 were found while the whole TTD cell was laid out and signed off on its extracted
+netlist (issue 9). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
 was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
 a draw of 14 ``ccpair`` sets (seed 20261220). The status is given as of issue 8, which repaired
@@ -67,8 +68,12 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        20 Ω. The patches ``tests/faults/ttd_open_thermometer_cap.patch`` (the top-plate straps in
        the tile of unit 6 erased) and ``tests/faults/ttd_output_shorted_to_vdd.patch`` (a Metal4
        strap from ``out`` to the bias's ``vdd`` rail) act on the layout of the whole cell.
-     - @R3RUN@
-     - @R3STATUS@
+     - The faults check of the ``.ci/run`` of commit f7eaedb: ``open_thermometer_cap``
+       fails ``step`` (0.029 ps to 0.034 ps for the step from code 6 to 7).
+       ``output_shorted_to_vdd`` gives no value, because signoff refuses to extract a layout
+       whose ports are joined.
+     - partly closed: the output short stays in ``signoff/pending`` as a ``tool:``
+       row
    * - R4
      - In weak inversion g_m does not grow with W, and a wider M1 adds input capacitance, so the
        fourfold M1 can leave the full-code delay far above 100 ps.
@@ -79,7 +84,7 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - Topology study: 142 ps to 340 ps with M1 four times wider, for both candidates. Fault
        ``wide_input_device`` (``tests/faults/ttd_wide_input_device.patch``, M1 320u in the
        netlist and a second pair of 2 × 120u joined to M1 in the layout): the extracted full-code delay stays at 233 ps (ff_hot) to 301 ps (ss_cold) in
-       ``signoff run signoff/ttd.toml --only faults`` at commit d836f38.
+       the faults check of the ``.ci/run`` of commit f7eaedb.
      - open: a listed miss. No candidate drops the delay, so the fault cannot fail
        ``spec:delay_full``. Its pending row carries the analysis.
    * - R5
@@ -195,7 +200,10 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        takes up to 6.2 µs at ss_cold, longer than the window, and stays with the ``startup``
        rows. An oscillator planted on ``pm`` at 50 MHz, 450 MHz or 875 MHz, on copies of the
        schematic that were not committed, failed all four rows.
-     - ``signoff run signoff/ttd.toml`` on the extracted cell, all five corners: @S1RUN@
+     - ``signoff run signoff/ttd.toml`` on the extracted cell, all five corners: worst
+       ``settle_out`` 0.024 % (ff_hot), ``settle_out_ripple`` 0.0094 % (ss_hot), ``settle_pm``
+       0.119 mV (ff_hot) and ``settle_pm_ripple`` 0.035 mV (ss_hot) in the ``.ci/run`` of commit
+       f7eaedb (``doc/ttd.rst``).
      - closed. An oscillation of a few millivolts on ``pb`` or ``pc`` alone fails only
        ``settle_out_ripple`` at code 10.
    * - S2
@@ -408,3 +416,43 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - Shield ``pm``, ``pc`` and ``vcm`` from ``in`` in the layout and keep ``pm`` short.
      - ``gd_flatness`` on the extracted netlist.
      - open: issue 4 and the TTD layout
+   * - L1
+     - The first layout of the whole cell, routed with single via cuts (9 Ω each in Magic's
+       extraction) on 0.4 µm wires, read R_in = 352.7 Ω at tt on the extracted netlist against
+       247.7 Ω on the schematic. The shared source path of M1 and M2 held 36 Ω and counts twice,
+       the path from the pin to M1 about 20 Ω, and the sources of M7 and M8 sat 6.5 mV below the
+       reference M12.
+     - serious
+     - Three-by-three via arrays, straps of 1 µm to 2 µm, rails doubled on Metal5 and the
+       ``vdd`` pin over the source pair bring the three terms to 6.0 Ω, 5.2 Ω and 1.5 mV. The
+       line ``pm`` carries 11/3 of the reference instead of 10/3 and the PTAT resistor is
+       32.9 µm instead of 34 µm, which centres R_in at 245.5 Ω.
+     - ``rin_typical`` and ``rin_spread`` on the extracted cell (``doc/ttd.rst``).
+     - closed
+   * - L2
+     - One run of the ripple bench, two 2 µs transients at 61 ps steps, did not finish within
+       signoff's 30 minutes on the extracted netlist, which holds one transistor a finger.
+     - minor
+     - None yet. The bench is not listed in ``signoff/ttd.toml``, and its stretch row says so in
+       ``signoff/pending``. A shorter coherent window would need new cases in
+       ``tests/spur.test``.
+     - ``stretch:ttd:ripple_spur`` in ``signoff/pending``
+     - open
+   * - L3
+     - ``ttd/sizing.tcl`` counts gate capacitance only, while the extracted input also holds the
+       drain junctions of M1, M5 and the bank's switches and the wiring, so C_0 on the extracted
+       cell lies 22 % above the script's 342.4 fF.
+     - minor
+     - None yet. ``c0_model`` stays a stretch row with the figure.
+     - stretch row ``c0_model``
+     - open
+   * - L4
+     - ``ttd/sizing.tcl`` still takes 214 µA in M1 at tt, while the cell now carries about
+       245 µA (245.1 µA at tt in ``signoff sim signoff/ttd.toml bias_spread --schematic``) to
+       centre R_in on the extracted netlist (L1).
+     - minor
+     - None yet. ``tune_model`` still holds on the extracted cell, because the higher current
+       and the larger C_0 nearly cancel in R_in·ΔC.
+     - ``tune_model``
+     - open
+

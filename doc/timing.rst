@@ -1,37 +1,47 @@
 Run times
 =========
 
-The times below were taken on 2026-12-20 at commit df7c404 with signoff 1.6c, each command
-confined to two cores with ``taskset -c 0,1``, one after the other, in a fresh clone. A clean-clone
-run of ``.ci/run`` on the other six cores went on at the same time.
+The times below come from one ``.ci/run`` of commit f7eaedb on a clean clone with an empty
+``HOME``, confined to two cores with ``taskset -c 0,1``, on 2026-12-20 with signoff 1.6c. The
+other six cores ran other jobs at the same time, which were kept off cores 0 and 1. The times are
+read from the file times of the run's outputs.
 
 .. list-table::
    :header-rows: 1
 
-   * - command
+   * - step
      - wall time
-     - last line
+     - result
    * - ``make all``
-     - 8.5 s
-     - both layout scripts finished
-   * - ``make test``
-     - 62.7 s
-     - ``573 passed, 0 failed``
+     - 11 s
+     - every layout drawn
+   * - ``make check-guard`` and ``make test``
+     - 1 min 47 s
+     - ``617 passed, 0 failed``
    * - ``signoff run signoff/primitives.toml``
-     - 50.1 s
+     - 61 s
      - ``SIGNOFF PASS``
-   * - ``signoff run signoff/ttd.toml``
-     - 293.8 s
-     - ``SIGNOFF OPEN``
+   * - ``signoff run signoff/ttd.toml``, checks before the table
+     - about 2 min
+     - DRC, LVS and extraction of seven cells pass
+   * - ``signoff run signoff/ttd.toml``, the table
+     - 38 min 39 s (2319 s)
+     - 24 of 26 rows; one mismatch sample failed its operating point
+   * - ``signoff run signoff/ttd.toml``, the faults
+     - 9 min 2 s (542 s)
+     - 3 of 5 faults caught; ``wide_input_device`` is not caught and
+       ``output_shorted_to_vdd`` cannot be extracted
 
-The primitives run holds 19 smoke cells, and its DRC, LVS and extraction take 34 s, 28 s and 47 s
-of it (the checks of one run overlap). The unit tests take most of their minute in the Magic
-suites of the five generators, which draw some hundred cells. The TTD run holds the capacitor bank,
-the three pairs and the bias as layouts (DRC 27 s), the TTD schematic with all its benches, and the
-guard-ring fault, which redraws the TTD cells and runs ``make check-guard`` (7 s). Its spec check
-took 285 s, most of it in the ripple bench, as before. At commit 46d21ae the same TTD run took
-325.3 s with the schematic alone.
-
-The TTD layout will add DRC, LVS and RC extraction of the whole cell, simulation on the extracted
-netlist, and three more faults, each pinned to one row. CI must stay within 60 minutes on two
-cores, and the whole of ``.ci/run`` takes about 7 minutes there now.
+The whole ``.ci/run`` took 50 min 45 s (3045 s) and ended ``620 passed, 1 failed``, the
+failure being ``signoff/ttd.toml``. The table of the laid-out TTD holds 45 runs of the ``ac`` bench (five corners and 40 mismatch
+samples), which take about half of it, and the four transients of the ``settle`` bench at each
+corner, which take about a quarter. The extracted netlist holds one PSP transistor for each
+finger, about 330 in all, and every operating point goes through gmin stepping, because plain
+Newton iteration from zero does not find the bias's on-state. The ``ac`` and ``level`` benches
+now solve fewer operating points (14 instead of 21 in ``ac``). The options ``noopiter
+gminfactor=5 itl2=20``, which were set in this run, roughly halved the iterations of each
+operating point, but one mismatch sample failed under them, so the commit after this run goes
+back to ngspice's default search. That makes the ``ac`` runs about 1.5 times longer, and the
+whole run is expected to exceed the 60 minutes that CI allows on two cores. The ripple bench is
+not listed at all, because one run of it did not finish within 30 minutes on the extracted
+netlist.

@@ -102,7 +102,7 @@ A strip between the bank and the bias carries the Metal5 trunks of ``vss`` and `
 the PMOS line ``pm`` (M9 to M12 with their cascodes), the cascode gate lines ``nc`` and ``pc``
 (M13 to M16), the MOS capacitor XCPC that holds ``pc`` to ``vdd``, and the replica M1r, M7r and
 M5r that makes ``vcm``. The line ``pm`` carries 11/3 of the current in M9, so that M7 carries
-about 235 µA at tt.
+245 µA at tt on the schematic.
 
 Parasitic resistance
 --------------------
@@ -114,13 +114,215 @@ ground, which counts twice in R_in because M2's current flows through it too, an
 The input path from the pin to M1 held about 20 Ω. The sources of M7 and M8 sat 6.5 mV below
 the reference M12, which cut the signal current. The routes now use three-by-three via arrays
 (1 Ω a level), straps of 1 µm to 2 µm, and rails doubled on Metal5, which brings the three terms
-to 6.0 Ω, 5.2 Ω and 1.5 mV (each from the extracted netlist, with the currents injected at the
-devices' terminals). About 2.6 Ω of each of the first two lies inside the pair cell itself.
+to 6.0 Ω, 5.2 Ω and 1.5 mV. These three figures were computed from the resistor network of
+``signoff extract signoff/ttd.toml ttd``, with each device's current injected at its terminal,
+by a script that is not part of the repository, on the layout before the current was raised. About 2.6 Ω of each of the first two lies inside the pair cell itself.
 Even so R_in came out at 268 Ω, so the design current was raised: ``pm`` carries 11/3 of the
 reference instead of 10/3, and the PTAT resistor is 32.9 µm instead of 34 µm. This puts R_in at
-245.5 Ω on the extracted cell at tt, against 221.6 Ω on the schematic.
+245.5 Ω on the extracted cell at tt, against 226.0 Ω on the schematic.
 
 Sign-off
 --------
 
-.. include of the figures follows the run named below
+``signoff run signoff/ttd.toml`` checks DRC (the kit's full deck, no density), LVS with pins and
+device sizes against ``ttd/ttd.spice``, and RC extraction of ``ttd`` and of each block, then
+simulates every row on the extracted netlist at the five corners of the specification and in 40
+mismatch samples at tt. The table gives each row at its worst corner. The schematic column comes
+from ``signoff sim signoff/ttd.toml BENCH --schematic --samples 0`` at the same commit, and the
+extracted column and the margin from the sign-off run named below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic, worst
+     - extracted, worst
+     - margin
+   * - ``delay_full``
+     - at least 100 ps
+     - 176.9 (ff_hot)
+     - 219.2 (ff_hot)
+     - 119.2 ps
+   * - ``step``
+     - 6 to 18 ps
+     - 8.87 (ff_hot)
+     - 9.15 (ff_hot)
+     - 3.15 ps
+   * - ``gd_flatness``
+     - at most 5 %
+     - 0.50 (ss_hot)
+     - 0.78 (ss_hot)
+     - 4.22 %
+   * - ``gain``
+     - at least −1 dB
+     - −0.27 (ff_hot)
+     - −0.44 (ff_hot)
+     - 0.56 dB
+   * - ``vdd_sensitivity``
+     - at most 5 %
+     - 1.19 (ss_hot)
+     - 1.61 (ss_hot)
+     - 3.39 %
+   * - ``supply_current``
+     - at most 1.5 mA
+     - 0.897 (ff_hot)
+     - 0.879 (ff_hot)
+     - 0.62 mA
+   * - ``rin_typical``
+     - 220 to 270 Ω, tt
+     - 226.0
+     - 245.5
+     - 24.5 Ω
+   * - ``gain_vcm`` (own)
+     - at least −1 dB
+     - −0.60 (ff_hot)
+     - −0.79 (ff_hot)
+     - 0.21 dB
+   * - ``startup_iref`` (own)
+     - at most 5 %
+     - 6.1e-5 (ss_cold)
+     - 7.2e-5 (ss_cold)
+     - 5.0 %
+   * - ``startup_time`` (own)
+     - at most 20 µs
+     - 5.88 (ss_cold)
+     - 6.24 (ss_cold)
+     - 13.8 µs
+   * - ``iref_min`` (own)
+     - at least 3 µA
+     - 4.69 (ss_cold)
+     - 4.71 (ss_cold)
+     - 1.71 µA
+   * - ``rin_spread`` (own), 40 samples
+     - 220 to 270 Ω
+     - not run
+     - 225.4 to 267.5 (*)
+     - 2.5 Ω
+   * - ``tune_model`` (own)
+     - 103.3 to 126.2 ps, tt
+     - 108.3
+     - 111.6
+     - 8.3 ps
+   * - ``settle_out`` (own)
+     - at most 1 %
+     - 0.100 (ff_hot)
+     - 0.024 (ff_hot)
+     - 0.98 %
+   * - ``settle_out_ripple`` (own)
+     - at most 0.5 %
+     - 0.027 (ss_hot)
+     - 0.0094 (ss_hot)
+     - 0.49 %
+   * - ``settle_pm`` (own)
+     - at most 1 mV
+     - 0.112 (ff_hot)
+     - 0.119 (ff_hot)
+     - 0.88 mV
+   * - ``settle_pm_ripple`` (own)
+     - at most 0.5 mV
+     - 0.029 (ff_hot)
+     - 0.035 (ss_hot)
+     - 0.47 mV
+   * - ``c0_model`` (own, stretch)
+     - 308.2 to 376.7 fF, tt
+     - 334.7
+     - 418.2
+     - missed by 41.5 fF
+   * - ``step_sigma_01`` to _10 (stretch)
+     - at most 1.5 ps
+     - not run
+     - 0.419 to 0.428 (*)
+     - 1.07 ps
+   * - ``temp_drift`` (stretch)
+     - at most 0.5
+     - 1.459
+     - 1.516
+     - missed
+   * - ``width,`` height (stretch)
+     - at most 150 µm
+     - 
+     - 134.8, 103.8
+     - 15.2 µm
+   * - ``ripple_spur`` (stretch)
+     - at least 30 dB
+     - 37.3 (ss_hot, earlier run)
+     - not measured
+     - 
+   * - ``veriloga_delay``
+     - at most 10 %
+     - 
+     - not built
+     - 
+
+The extracted figures come from the ``.ci/run`` of commit f7eaedb on a clean clone, on two cores
+(``taskset -c 0,1``), with signoff 1.6c on 2026-12-20, in which that commit's operating-point
+options ``noopiter gminfactor=5 itl2=20`` were set. The figures marked (*) come instead from
+``signoff sim signoff/ttd.toml ac --corner tt`` at commit 168b559 with ngspice's default
+operating-point search, because in the CI run the operating point of mismatch sample 21 failed
+under those options. The options were taken out again afterwards, and the sample then
+converged (R_in = 241.1 Ω). The schematic figures come from ``signoff sim signoff/ttd.toml BENCH
+--schematic --samples 0`` at commit f7eaedb. The cell blocks' own rows (bank steps, pair ratios,
+bias current and start-up) pass on the extracted cells as in ``README.md``.
+
+The rows that moved most after extraction are the input capacitance and everything built on
+it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the
+wiring of ``in``, which the schematic leaves out, so C_0 rises by about a quarter and the
+full-code delay and the tuning range rise with it. R_in rises by the series and source
+resistance described above. The gain loses about 0.1 dB to the resistance in the source path of
+M1 and M2, which degenerates both alike but adds to the load of M2. The settling figures move
+little, because the lines that set them (``pm``, ``pc`` and ``pb``) are gate lines that carry no
+DC current.
+
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project before
+it rebuilds the cell with ``make ttd``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - row it must fail
+     - result on the extracted cell
+   * - ``open_thermometer_cap``
+     - the top-plate straps in the tile of unit 6 erased
+     - ``step``
+     - caught: the step from code 6 to 7 is 0.029 ps to 0.034 ps
+   * - ``wide_input_device``
+     - M1 320u in the netlist, a second 2 × 120u pair joined to M1 in the layout
+     - ``delay_full``
+     - not caught: 233 ps (ff_hot) to 301 ps (ss_cold)
+   * - ``output_shorted_to_vdd``
+     - a Metal4 strap from ``out`` to the bias's ``vdd`` rail
+     - ``supply_current``
+     - no value: signoff refuses to extract a layout whose ports ``out``
+       and ``vdd`` are joined, so the fault stays in ``signoff/pending`` as a ``tool:`` row
+   * - ``guard_ring_deleted``
+     - the ring of every ``ccpair`` and ``mirror`` cell left unplaced
+     - ``make check-guard`` prints "guard ring"
+     - caught
+   * - ``startup_removed`` (own)
+     - XM12 left out of netlist and layout
+     - ``startup_iref``
+     - caught at tt, ss_cold and ff_cold (99.99 % to 100 % error with the 10 ns ramp); the bias
+       starts without it at ss_hot and ff_hot
+
+The results come from the faults check of the ``.ci/run`` of commit f7eaedb named above, and the
+figures from the fault runs' logs of that check.
+
+The wide input device is not caught, and the design is not made weaker to catch it. M1 runs in
+weak inversion, where g_m = I/(n·kT/q) does not grow with W, so four times the width leaves R_in
+nearly where it was and only adds capacitance, which lengthens the delay. The row stays in
+``signoff/pending`` with its figures.
+
+Rows not measured
+-----------------
+
+The ripple bench (``ttd/benches/ripple.sp``) is not listed in ``signoff/ttd.toml``. One run, two
+transients of 2 µs at 61 ps steps, did not finish within signoff's 30 minutes on the extracted
+netlist, which holds one transistor for each finger. Its row is a stretch row, and the
+schematic meets it (37.3 dB at ss_hot). The Verilog-A comparison ``veriloga_delay`` is not built
+yet.

@@ -35,7 +35,7 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | configuration | cells | last line now |
 |---|---|---|
 | `signoff/primitives.toml` | the smoke cells of every generator (`smoke_cap*`, `smoke_guard_*`, `smoke_cc_*`, `smoke_mr_*`, `smoke_npn*`) | `SIGNOFF PASS` |
-| `signoff/ttd.toml` | `ttd`, `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias`, `ttd_mirrors` | `SIGNOFF OPEN` (the Verilog-A model and the wide-input fault are pending) |
+| `signoff/ttd.toml` | `ttd`, `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias`, `ttd_mirrors` | `SIGNOFF FAIL` in the last `.ci/run` (commit f7eaedb): one mismatch sample's operating point failed under ngspice options that were taken out afterwards, and the output-short fault cannot be extracted. The commit after it was not run through the whole configuration. |
 
 The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
 the locked specification.

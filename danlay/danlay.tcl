@@ -90,12 +90,13 @@ proc danlay::pin {name layer x1 y1 x2 y2 index} {
 
 # Stack vias from metal1 up to metal5 at a centre point
 # The centre is snapped first, because a centre on 2.5 nm with each edge snapped
-# alone can leave a cut 5 nm short, and Magic then writes no cut at all.
-proc danlay::via_stack {x y {from 1} {to 5}} {
+# alone can leave a cut 5 nm short, and Magic then writes no cut at all. A via
+# area of 0.2 um holds one cut; 1.02 um holds three by three.
+proc danlay::via_stack {x y {from 1} {to 5} {size 0.2}} {
     set x [danlay::snap $x]
     set y [danlay::snap $y]
-    set cut 0.1
-    set pad 0.2
+    set cut [expr {$size / 2.0}]
+    set pad [expr {$cut + 0.1}]
     for {set level $from} {$level < $to} {incr level} {
         danlay::rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
         danlay::rect m[expr {$level + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]

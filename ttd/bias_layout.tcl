@@ -61,10 +61,13 @@ proc ttd::lead {labels box transform name} {
     ttd::at $transform [expr {($x1 + $x2) / 2.0}] $end
 }
 
-# Paint a wire of the routing width between two points on one axis
-proc ttd::wire {layer x1 y1 x2 y2} {
+# Paint a wire between two points on one axis, of the routing width unless given
+proc ttd::wire {layer x1 y1 x2 y2 {width ""}} {
     variable wire
-    set half [expr {$wire / 2.0}]
+    if {$width eq ""} {
+        set width $wire
+    }
+    set half [expr {$width / 2.0}]
     danlay::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }

@@ -18,29 +18,6 @@ proc ttd::top_via2 {x y} {
     danlay::rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
 }
 
-# Stack via arrays between two metal levels at a centre point
-# A via area of 1.02 um takes three by three cuts, which cuts a level's
-# resistance from 9 ohm for one cut to 1 ohm.
-proc ttd::via_block {x y from to {size 1.02}} {
-    set x [danlay::snap $x]
-    set y [danlay::snap $y]
-    set cut [expr {$size / 2.0}]
-    set pad [expr {$cut + 0.1}]
-    for {set level $from} {$level < $to} {incr level} {
-        foreach layer [list m$level m[expr {$level + 1}]] {
-            danlay::rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        }
-        danlay::rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-    }
-}
-
-# Paint a wide strap between two points on one axis
-proc ttd::strap {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    danlay::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
 # Label a net on a wire without making it a port
 proc ttd::name {net layer x y} {
     set x [danlay::snap $x]
@@ -132,9 +109,9 @@ proc ttd::top {cell} {
     danlay::rect m5 0 [expr {$top - $rail}] $doubled $top
     for {set step 2.0} {$step < $doubled - 1.0} {set step [expr {$step + 8.0}]} {
         if {$step < $bias_x - 1.0 && abs($step - $strip - 1.2) > 2.0} {
-            ttd::via_block $step $y_vss 4 5
+            danlay::via_stack $step $y_vss 4 5 1.02
         }
-        ttd::via_block $step $y_vdd 4 5
+        danlay::via_stack $step $y_vdd 4 5 1.02
     }
 
     # choose the strip's trunks
@@ -152,7 +129,7 @@ proc ttd::top {cell} {
     set y_da [expr {$channel - 1.0}]
     set x_da [expr {$x(in.da) - 0.6}]
     danlay::rect m3 [expr {$x(in.da) - 0.305}] $y_da [expr {$x(in.da) + 0.305}] [lindex $end(in.da) 1]
-    ttd::via_block $x_da $y_da 3 5
+    danlay::via_stack $x_da $y_da 3 5 1.02
     danlay::rect m4 0 [expr {$y_da - 1.0}] $x_da [expr {$y_da + 1.0}]
 
     # net in: the bank's top plate through TopMetal2 to a hub below the strap
@@ -164,7 +141,7 @@ proc ttd::top {cell} {
     danlay::rect m7 [expr {$unit_x - 1.0}] $unit_y [expr {$unit_x + 1.0}] [expr {$hub_y + 0.5}]
     ttd::top_via1 $unit_x $y_in
     danlay::rect m6 [expr {$unit_x - 0.95}] [expr {$y_in - 0.82}] [expr {$unit_x + 0.95}] [expr {$hub_y + 1.45}]
-    ttd::strap m5 1.0 $unit_x $y_in $x_da $y_da
+    ttd::wire m5 $unit_x $y_in $x_da $y_da 1.0
 
     # net in: M5's drain down over the input pair to the strap
     set y_cascode [lindex $end(casc.da) 1]
@@ -214,9 +191,9 @@ proc ttd::top {cell} {
     ttd::wire m5 $x_out $y_out_gap $x_out $y_out_channel
     set x_db [expr {$x(in.db) + 0.6}]
     danlay::rect m3 [expr {$x(in.db) - 0.305}] $y_out_channel [expr {$x(in.db) + 0.305}] [lindex $end(in.db) 1]
-    ttd::via_block $x_db $y_out_channel 3 4
-    ttd::strap m4 1.0 $x_db $y_out_channel $x_out $y_out_channel
-    ttd::via_block $x_out $y_out_channel 4 5
+    danlay::via_stack $x_db $y_out_channel 3 4 1.02
+    ttd::wire m4 $x_db $y_out_channel $x_out $y_out_channel 1.0
+    danlay::via_stack $x_out $y_out_channel 4 5 1.02
     danlay::via_stack $x_out $y_out 4 5
     danlay::rect m4 $x_out [expr {$y_out - $wire / 2.0}] $right [expr {$y_out + $wire / 2.0}]
 
@@ -226,25 +203,25 @@ proc ttd::top {cell} {
     set y_mirrors_vss [lindex $pin(mirrors.vss) 1]
     set x_s [expr {$x(in.s) + 0.6}]
     danlay::rect m3 [expr {$x(in.s) - 0.305}] $y_vss_channel [expr {$x(in.s) + 0.305}] [lindex $end(in.s) 1]
-    ttd::via_block $x_s $y_vss_channel 3 4
+    danlay::via_stack $x_s $y_vss_channel 3 4 1.02
     set ring_x [expr {$centre + 10.0}]
     set ring_y [expr {$channel + 0.75}]
     danlay::via_stack $ring_x $ring_y 1 4
     ttd::wire m4 $ring_x $ring_y $ring_x $y_vss_channel
     foreach layer {m4 m5} {
-        ttd::strap $layer 2.0 $x_s $y_vss_channel $x_vss $y_vss_channel
+        ttd::wire $layer $x_s $y_vss_channel $x_vss $y_vss_channel 2.0
         danlay::rect $layer [expr {$x_vss - 1.0}] 0 [expr {$x_vss + 1.0}] [expr {$y_vss_channel + 1.0}]
     }
-    ttd::via_block [expr {$x_s + 1.6}] $y_vss_channel 4 5
-    ttd::via_block [expr {($x_s + $x_vss) / 2.0}] $y_vss_channel 4 5
-    ttd::via_block $x_vss [expr {$y_vss_channel - 0.5}] 4 5
-    ttd::via_block $x_vss [expr {$y_vss_channel + 0.5}] 4 5
+    danlay::via_stack [expr {$x_s + 1.6}] $y_vss_channel 4 5 1.02
+    danlay::via_stack [expr {($x_s + $x_vss) / 2.0}] $y_vss_channel 4 5 1.02
+    danlay::via_stack $x_vss [expr {$y_vss_channel - 0.5}] 4 5 1.02
+    danlay::via_stack $x_vss [expr {$y_vss_channel + 0.5}] 4 5 1.02
     foreach offset {-0.55 0.55} {
-        ttd::via_block [expr {$x_vss + $offset}] 0.8 4 5 0.61
+        danlay::via_stack [expr {$x_vss + $offset}] 0.8 4 5 0.61
     }
-    ttd::strap m5 1.2 $x_vss $y_vss_channel $x_vss $y_mirrors_vss
-    ttd::via_block $x_vss $y_mirrors_vss 4 5
-    ttd::strap m4 1.2 $x_vss $y_mirrors_vss $mirrors_x1 $y_mirrors_vss
+    ttd::wire m5 $x_vss $y_vss_channel $x_vss $y_mirrors_vss 1.2
+    danlay::via_stack $x_vss $y_mirrors_vss 4 5 1.02
+    ttd::wire m4 $x_vss $y_mirrors_vss $mirrors_x1 $y_mirrors_vss 1.2
     lassign [dict get $labels(bank) vss] x1 y1 x2 y2
     lassign [ttd::at $bank $x2 [expr {($y1 + $y2) / 2.0}]] bank_vss_x bank_vss_y
     danlay::rect m1 0.8 [expr {$bank_vss_y - 0.15}] $bank_vss_x [expr {$bank_vss_y + 0.15}]
@@ -257,7 +234,7 @@ proc ttd::top {cell} {
     set y_strap [expr {$source_top + 2.5}]
     set x_strap [expr {$x(src.s) - 0.6}]
     danlay::rect m3 [expr {$x(src.s) - 1.5}] $source_top [expr {$x(src.s) + 0.305}] [expr {$y_strap + 0.61}]
-    ttd::via_block $x_strap $y_strap 3 5
+    danlay::via_stack $x_strap $y_strap 3 5 1.02
     danlay::rect m5 [expr {$x_strap - 1.0}] [expr {$y_strap - 0.61}] [expr {$x_strap + 1.0}] $top
     lassign $tap(casc) tap_x tap_y
     danlay::via_stack $tap_x $tap_y 1 5
@@ -267,10 +244,10 @@ proc ttd::top {cell} {
     set tap_y [expr {$source_top - 0.75}]
     danlay::via_stack $tap_x $tap_y 1 4
     ttd::wire m4 $tap_x $tap_y $tap_x $y_vdd
-    ttd::via_block $x_vdd $y_bias_vdd 4 5
-    ttd::strap m5 1.2 $x_vdd $y_bias_vdd $x_vdd $y_vdd
-    ttd::via_block $x_vdd $y_vdd 4 5
-    ttd::strap m4 1.2 $x_vdd $y_mirrors_vdd $mirrors_x1 $y_mirrors_vdd
+    danlay::via_stack $x_vdd $y_bias_vdd 4 5 1.02
+    ttd::wire m5 $x_vdd $y_bias_vdd $x_vdd $y_vdd 1.2
+    danlay::via_stack $x_vdd $y_vdd 4 5 1.02
+    ttd::wire m4 $x_vdd $y_mirrors_vdd $mirrors_x1 $y_mirrors_vdd 1.2
 
     # net pb: the bias's left edge up the strip to the mirrors
     lassign $pin(bias.pb) - y_pb

@@ -16,6 +16,7 @@ set suites [list \
     pcell    [list tclsh tests/pcell.test] \
     bias_layout [list magic -dnull -noconsole -rcfile $magicrc << {source tests/bias_layout.test}] \
     topology [list tclsh ttd/studies/topology.tcl -test] \
+    out_short [list tclsh tests/out_short.test] \
 ]
 
 # run each suite and read its tcltest summary

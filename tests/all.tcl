@@ -9,6 +9,7 @@ set suites [list \
     caparray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/caparray.test}] \
     npnarray [list magic -dnull -noconsole -rcfile $magicrc << {source tests/npnarray.test}] \
     dvbe     [list tclsh tests/dvbe.test] \
+    readout  [list tclsh tests/readout.test] \
     guardring [list magic -dnull -noconsole -rcfile $magicrc << {source tests/guardring.test}] \
     guard_ring [list tclsh tests/guard_ring.test] \
     ccpair   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/ccpair.test}] \

@@ -2,9 +2,9 @@
 .subckt monitor vbe1 vbe8 ring vdd vss
 xbias vdd vss pb ttd_bias
 
-* dVBE pair, Q1 and the eight outer devices of the 3x3 array on equal copies of pb
-xm1 vbe1 pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6
-xm8 vbe8 pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6
+* dVBE pair, Q1 and the eight outer devices of the 3x3 array on 7 and 8 unit copies of pb
+xm1 vbe1 pb vdd vdd sg13_lv_pmos w=28u l=4u ng=7
+xm8 vbe8 pb vdd vdd sg13_lv_pmos w=32u l=4u ng=8
 xq1 vbe1 vbe1 vss vss npn13G2
 xq8a vbe8 vbe8 vss vss npn13G2
 xq8b vbe8 vbe8 vss vss npn13G2
@@ -14,6 +14,10 @@ xq8e vbe8 vbe8 vss vss npn13G2
 xq8f vbe8 vbe8 vss vss npn13G2
 xq8g vbe8 vbe8 vss vss npn13G2
 xq8h vbe8 vbe8 vss vss npn13G2
+
+* Take V_BE/R off the Q8 branch, about 9 % of it at -40 C and 4 % at 125 C. Q8's share then
+* rises with temperature and cancels the extra slope of the model's nf (tnf = 1.5e-4 /K).
+xrs vbe8 vss vss rppd w=0.5u l=2400u
 
 * starving gate lines: a V_BE on vn, and its NMOS current mirrored onto vp
 xm3 vn pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6

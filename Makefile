@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := primitives ttd
+CONFIGS := primitives ttd monitor monitor_cross
 
 # Python with the klayout module, which draws the npn13G2 PCells
 PYTHON_EXE ?= python3
@@ -16,7 +16,7 @@ GUARD_DIR ?= build/mag
 GUARD_GAP ?= 2
 
 .DEFAULT_GOAL := signoff
-.PHONY: all gds smoke ttd views test signoff studies clean check-guard
+.PHONY: all gds smoke ttd monitor corner-table views test signoff studies clean check-guard
 
 all: gds views
 
@@ -27,6 +27,13 @@ smoke:
 
 ttd:
 	$(MAGIC) ttd/layout.tcl </dev/null
+
+monitor:
+	@echo "monitor: no layout yet, the schematic is simulated as it is"
+
+# ring frequencies of tt, ss and ff at 1.2 V for the monitor's read-out
+corner-table:
+	tclsh monitor/corner_table.tcl
 
 # no hand-over view is built yet
 views:

@@ -19,35 +19,49 @@ xq8h vbe8 vbe8 vss vss npn13G2
 * rises with temperature and cancels the extra slope of the model's nf (tnf = 1.5e-4 /K).
 xrs vbe8 vss vss rppd w=0.5u l=2400u
 
-* starving gate lines: a V_BE on vn, and its NMOS current mirrored onto vp
+* process sense: V_BE on vn split across two short NMOS diodes
+* The sense devices are drawn at 0.3 um, where the corners move the NMOS
+* threshold about twice as far as at 2 um. Their drains sit on vn and vh, so
+* the sensed current does not see VDD.
 xm3 vn pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6
 xq3 vn vn vss vss npn13G2
-xm4 vp vn vss vss sg13_lv_nmos w=1u l=1u ng=1
-xm5 vp vp vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+xm4 vn vn vh vss sg13_lv_nmos w=1u l=0.3u
+xm5 vh vh vss vss sg13_lv_nmos w=1u l=0.3u
 
-xring n0 vn vp vdd vss monitor_ring
+* copy of the stack current, cascoded by V_BE
+xm6 vc vh vss vss sg13_lv_nmos w=1u l=0.3u
+xm7 vp vn vc vss sg13_lv_nmos w=2u l=0.5u
+xm9 vp vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 
-* output buffer
-xb1n r1 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xb1p r1 n0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xb2n ring r1 vss vss sg13_lv_nmos w=1u l=0.13u
-xb2p ring r1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Return the stack current to vn, so Q3 carries the PTAT copy alone and V_BE
+* does not fall at the fast corner.
+xm10 vn vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+
+* ring supply from a PMOS copy
+xm11 vr vp vdd vdd sg13_lv_pmos w=10u l=2u ng=5
+xring n0 vr vss monitor_ring
+
+* level shifter from the ring swing to VDD, and output buffer
+xm12 r1 vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xm13 r1 n0 vss vss sg13_lv_nmos w=1u l=0.5u
+xb1n r2 r1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xb1p r2 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xb2n ring r2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xb2p ring r2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 
-* seven current-starved inverters closed in a ring, n0 the tap
-.subckt monitor_ring n0 vn vp vdd vss
-xs0 n0 n1 vn vp vdd vss monitor_stage
-xs1 n1 n2 vn vp vdd vss monitor_stage
-xs2 n2 n3 vn vp vdd vss monitor_stage
-xs3 n3 n4 vn vp vdd vss monitor_stage
-xs4 n4 n5 vn vp vdd vss monitor_stage
-xs5 n5 n6 vn vp vdd vss monitor_stage
-xs6 n6 n0 vn vp vdd vss monitor_stage
+* seven inverters on the current-fed rail vr, n0 the tap
+.subckt monitor_ring n0 vr vss
+xs0 n0 n1 vr vss monitor_stage
+xs1 n1 n2 vr vss monitor_stage
+xs2 n2 n3 vr vss monitor_stage
+xs3 n3 n4 vr vss monitor_stage
+xs4 n4 n5 vr vss monitor_stage
+xs5 n5 n6 vr vss monitor_stage
+xs6 n6 n0 vr vss monitor_stage
 .ends
 
-.subckt monitor_stage a y vn vp vdd vss
-xsp sp vp vdd vdd sg13_lv_pmos w=3u l=1u
-xp y a sp vdd sg13_lv_pmos w=1u l=0.13u
-xn y a sn vss sg13_lv_nmos w=0.5u l=0.13u
-xsn sn vn vss vss sg13_lv_nmos w=1u l=1u
+.subckt monitor_stage a y vr vss
+xp y a vr vr sg13_lv_pmos w=1u l=0.5u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.5u
 .ends

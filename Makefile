@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := primitives ttd monitor monitor_cross
+CONFIGS := primitives ttd monitor
 
 # Python with the klayout module, which draws the npn13G2 PCells
 PYTHON_EXE ?= python3

@@ -21,28 +21,28 @@ xrs vbe8 vss vss rppd w=0.5u l=2400u
 
 * process sense: V_BE on vn split across two short NMOS diodes
 * The sense devices are drawn at 0.3 um, where the corners move the NMOS
-* threshold about twice as far as at 2 um. Their drains sit on vn and vh, so
-* the sensed current does not see VDD.
+* threshold about 1.5 times as far as at 2 um. Their drains sit on vn and
+* vh, so the sensed current does not see VDD.
 xm3 vn pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6
 xq3 vn vn vss vss npn13G2
-xm4 vn vn vh vss sg13_lv_nmos w=1u l=0.3u
-xm5 vh vh vss vss sg13_lv_nmos w=1u l=0.3u
+xm4 vn vn vh vss sg13_lv_nmos w=2u l=0.3u
+xm5 vh vh vss vss sg13_lv_nmos w=2u l=0.3u
 
 * copy of the stack current, cascoded by V_BE
-xm6 vc vh vss vss sg13_lv_nmos w=1u l=0.3u
-xm7 vp vn vc vss sg13_lv_nmos w=2u l=0.5u
-xm9 vp vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xm6 vc vh vss vss sg13_lv_nmos w=2u l=0.3u
+xm7 vp vn vc vss sg13_lv_nmos w=4u l=0.5u
+xm9 vp vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 
 * Return the stack current to vn, so Q3 carries the PTAT copy alone and V_BE
 * does not fall at the fast corner.
-xm10 vn vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+xm10 vn vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 
 * ring supply from a PMOS copy
 xm11 vr vp vdd vdd sg13_lv_pmos w=10u l=2u ng=5
 xring n0 vr vss monitor_ring
 
 * level shifter from the ring swing to VDD, and output buffer
-xm12 r1 vp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xm12 r1 vp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 xm13 r1 n0 vss vss sg13_lv_nmos w=1u l=0.5u
 xb1n r2 r1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xb1p r2 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

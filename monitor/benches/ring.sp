@@ -27,7 +27,7 @@ foreach supply $nominal 1.08 1.32
 
     * Rising edges 10 and 30 bound twenty whole periods, after the bias has
     * recovered from the kick. The 2.4 us run holds 30 periods down to
-    * 12.5 MHz, against 18.8 MHz at ss_cold and 1.08 V.
+    * 12.5 MHz, against 25 MHz at ss_cold.
     let half = $supply/2
     let edge_first = 0
     let edge_middle = 0

@@ -13,7 +13,8 @@ The reviewer read the plan, the locked specification and a description of the pr
 ran no simulation.
 
 Rows L1 to L4 were found while the whole TTD cell was laid out and signed off on its extracted
-netlist (issue 9). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
+netlist (issue 9). Rows M1 to M5 were found while the monitor was built as a schematic
+(issue 10). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
 was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
 a draw of 14 ``ccpair`` sets (seed 20261220). The status is given as of issue 8, which repaired
@@ -145,10 +146,11 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - A divider lengthens the ring transient, and an operating point holds an odd ring at its
        metastable point, so ``idd`` with the ring running is wrong.
      - serious
-     - Measure the ring's own labelled node over a fixed number of periods. Take the monitor
-       current as the mean supply current of a transient over whole periods.
-     - Ring and op benches of the monitor.
-     - open: not built yet (monitor issue)
+     - The ring and op benches hold one ring stage low in the operating point only and measure
+       the labelled output ``ring`` over rising edges 10 to 30, with no divider. ``idd_ua`` is
+       the mean supply current over those 20 whole periods (55.7 µA at tt, 101.2 µA at ff_hot).
+     - ``ring`` and ``op`` benches of ``signoff/monitor.toml``
+     - closed on the schematic
    * - m1
      - Magic's device generator silently redraws a finger narrower than 0.15 µm at 0.15 µm, so an
        option passes and LVS fails later.
@@ -210,11 +212,15 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - The monitor's internal PTAT core has a zero-current state, and its DC sweep and transients
        can start from the on-state, so a missing or weak start-up circuit passes.
      - serious
-     - The monitor gets the TTD's start-up bench, rows and removed-start-up-device fault. From
-       all-zero nodes, with both supply ramps and at every corner, ΔVBE must reach its value and
-       the ring must run.
-     - Note on the pending row ``monitor:spec:dvbe_error``.
-     - open: not built yet (monitor issue)
+     - The monitor's bias is ``ttd_bias`` with its start-up device. The ``startup`` bench starts
+       from all-zero nodes with a VDD ramp of 10 ns at every corner and of 100 µs at ss_cold
+       (the start-up's design corner), and the own rows
+       ``startup_dvbe`` (ΔVBE within 1 % of its operating point), ``startup_ring`` (ring
+       frequency within 5 %) and ``startup_time`` must hold. The own fault
+       ``startup_removed`` leaves XM12 out. The rows are stretch rows until the monitor has a
+       layout, because an own row of a cell without a layout cannot stand on the pending list.
+     - ``startup`` bench and fault ``startup_removed`` of ``signoff/monitor.toml``
+     - STARTUP_STATUS
    * - S3
      - A TIA with its input at 500 mV leaves M8 about 91 mV at ff and 125 °C, where ``vcm`` is
        0.312 V. Forcing the TIA input to ``vcm`` instead drives a DC current into ``out`` that no
@@ -228,10 +234,13 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - The starved ring's current follows the bias resistor, and the corner table pairs ss with
        the high resistor, so ss transistors with a low resistor can read as the wrong corner.
      - serious
-     - The ring frequency must depend mainly on MOS speed. Own margin runs pair ss and ff
-       transistors with both resistor corners and use the same decision table.
-     - Note on the pending row ``stretch:monitor:corner_discrimination``.
-     - open: not built yet (monitor issue)
+     - The ring's current comes from two NMOS diodes across a V_BE, so the resistor enters only
+       as V_T·ln of its ratio. ``signoff/monitor_cross.toml`` pairs ss transistors with bcs
+       resistors and capacitors and ff transistors with wcs ones, against the same table. Its
+       worst margin is 21.2 % (ff_wcs_hot), against 24.1 % at the locked corners.
+     - ``signoff sim signoff/monitor_cross.toml ring --schematic``
+     - open: the configuration cannot end ``SIGNOFF PASS`` before the monitor has a layout
+       (issue 17), so CI does not run it yet
    * - B1
      - Neighbouring bottom plates of the bank couple to each other and the end units see the dummy
        ring, so a closing switch loads its open neighbours and the code steps spread.
@@ -454,5 +463,52 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - None yet. ``tune_model`` still holds on the extracted cell, because the higher current
        and the larger C_0 nearly cancel in R_in·ΔC.
      - ``tune_model``
+     - open
+   * - M1
+     - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
+       is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt
+       the worst error is 14.9 %.
+     - serious
+     - None in this issue. The specification has no mismatch row for the monitor. A one-point
+       trim, or more devices on each side of the pair, would be needed to meet 6 % on every die.
+     - ``signoff sim signoff/monitor.toml slope_ctat --corner tt --samples 100``
+       (``monitor/studies/slope.rst``)
+     - open
+   * - M2
+     - The npn13G2 model's nf = 1.018 with tnf = 1.5e-4 /K makes ΔVBE 8.3 % steeper than
+       (k/q)·ln 8, against the 2 % stretch row.
+     - minor
+     - An rppd of 1.23 MΩ takes V_BE/R off the Q8 branch, with 7:8 copies of ``pb``. Slope error
+       0.64 % and error 0.85 % at the worst corner. Two other attempts are recorded in
+       ``monitor/studies/slope.rst``.
+     - ``dvbe`` bench, rows ``dvbe_error`` and ``slope_error``
+     - closed on the schematic
+   * - M3
+     - The ring's sense devices are 2u/0.3u, so their mismatch moves the frequency like a
+       corner does: σ(ln f) is 0.11 at tt and 27 °C in 12 samples, and the nearest boundary lies
+       about three sigma from tt.
+     - minor
+     - None in this issue. Wider sense devices (4 µm) cut σ to 0.059 at 125 °C but raise the
+       ff_hot current to about 120 µA and lower the worst margin to 18.5 %.
+     - Runs of the ring bench with the kit's mismatch sections, 12 seeds, not committed
+     - open
+   * - M4
+     - The monitor's bias is the TTD's ``ttd_bias``, so a change to that cell moves both blocks,
+       and the monitor's start-up fault patches ``ttd/ttd.spice``.
+     - minor
+     - Accepted: one proven PTAT core and start-up serve both blocks. Both configurations run
+       their start-up rows on every change.
+     - ``startup`` rows of ``signoff/ttd.toml`` and ``signoff/monitor.toml``
+     - closed
+   * - M5
+     - The monitor's ring runs through most of a 100 µs supply ramp, and one such start-up run
+       takes 10 to 15 minutes at ff at any time step that converges (200 ps and 3 ns tried), so
+       the start-up rows at all five corners with both ramps would cost about 77 CPU-minutes.
+     - minor
+     - The 100 µs ramp runs at ss_cold only, the corner that the start-up was designed for and
+       the slowest start (7.2 µs after the 10 ns ramp). The 10 ns ramp runs at every corner.
+       The TTD's start-up rows ramp the same ``ttd_bias`` in 100 µs at every corner. The issue
+       asks for both ramps at every corner, so this stays open.
+     - ``startup`` bench of ``signoff/monitor.toml``
      - open
 

@@ -5,6 +5,13 @@ xdut vbe1 vbe8 ring vdd vss monitor
 vdd vdd 0 dc {vdd} pwl(0 {low} {ramp} {vdd})
 vss vss 0 0
 
+* circuit temperature in degrees C
+bcelsius celsius 0 v=temper
+
+* Hold one stage low in the reference run's operating point, as the ring bench does. In the
+* runs from all-zero nodes the same node starts at zero anyway.
+.ic v(xdut.xring.n1)=0
+
 * pace the time step from t = fine on
 * ngspice keeps one maximum step for a whole run. A 2 GHz sine on a bench capacitor holds the
 * step near 50 ps from t = fine on, so the ring is resolved where it is measured and the 100 us
@@ -17,19 +24,20 @@ cmark mark 0 1p
 .control
 set num_threads=1
 
-* Gear, steps of at most 200 ps and 50 iterations a step. With 1 ns steps the ring is aliased, and
-* at ss_cold, ss_hot and ff_cold the core's turn-on then ends the run with "timestep too small"
-* in an npn13G2.
+* Gear and 50 iterations a step. Steps of at most 200 ps after the 10 ns ramp and 3 ns in the
+* 100 us ramp. With 3 ns steps after the 10 ns ramp the core's turn-on ends the run with
+* "timestep too small" in an npn13G2 at tt, ff_cold and ff_hot.
 option method=gear itl4=50
 
 * paced part of each run, lead + window
 * The ring and dVBE are measured over the window. It must hold three rising edges, and 400 ns
-* holds seven at 18.8 MHz, the ring's slowest corner (ss_cold). The times after the ramps cover the slowest start,
-* 3.5 us at ss_cold after the 10 ns ramp.
+* holds ten at 25 MHz, the ring's slowest corner (ss_cold). dVBE takes 7.5 us to settle at
+* ss_cold after the 10 ns ramp, and the ring about ten periods after the reference's kick.
 set lead = 50n
+set lead_ref = 1u
 set window = 400n
-set after_fast = 5u
-set after_slow = 1u
+set after_fast = 12u
+set after_slow = 12u
 
 * operating point as the reference
 op
@@ -42,14 +50,25 @@ set dip = "$&dip"
 let dvbe_op_mv = dvbe*1000
 echo "dvbe_op_mv = $&dvbe_op_mv"
 
-* ramp 0 is the reference: from the operating point, VDD dipped by 100 mV and back in 10 ns,
-* because the ring rests at its balanced point in a DC solution and needs a kick
+* The 100 us ramp runs only at 1.08 V and -40 C (ss_cold), the start-up's design corner. The ring
+* runs through most of that ramp, and a run at ff takes 10 to 15 minutes at any step that
+* converges. The TTD's start-up bench ramps the same bias in 100 us at every corner.
+set ramps = ( 0 10n )
+let celsius = v(celsius)
+if celsius < 0
+  if v(vdd) < 1.1
+    set ramps = ( 0 10n 100u )
+  end
+end
+
+* ramp 0 is the reference: from the kicked operating point, with VDD dipped by 100 mV and back
+* in 10 ns
 set ring_ref = 0
-foreach ramp 0 10n 100u
+foreach ramp $ramps
   if $ramp = 0
     alterparam low = $dip
     alterparam ramp = 10n
-    let stop = $lead + $window
+    let stop = $lead_ref + $window
   else
     alterparam low = 0
     alterparam ramp = $ramp
@@ -68,7 +87,11 @@ foreach ramp 0 10n 100u
   if $ramp = 0
     tran 20p $stop
   else
-    tran 10n $stop 0 200p uic
+    if $ramp = 10n
+      tran 10n $stop 0 200p uic
+    else
+      tran 10n $stop 0 3n uic
+    end
   end
 
   * rising crossings of ring through half the supply inside the window

@@ -7,8 +7,9 @@ Receiver Array for FR3 Upper Mid-Band Wireless* (section III-B), and a temperatu
 monitor. This release contains five generators (`danlay::caparray`, `danlay::guardring`,
 `danlay::ccpair`, `danlay::mirror` and `danlay::npnarray`) with their smoke cells, the guard-ring
 layout check, the TTD sizing script, the TTD cell as a schematic with its bias, testbenches and
-topology study, and the TTD's central cells as layouts: the capacitor bank, the three matched
-pairs and the bias. The whole TTD cell has no layout yet.
+topology study, the whole TTD cell as a layout signed off on its extracted netlist, and the
+temperature and process monitor as a schematic with its testbenches, corner table and read-out.
+The monitor has no layout yet.
 
 ## Commands
 
@@ -19,7 +20,9 @@ On a machine with the tools below, these two commands do the whole set-up and ru
 | `make` | builds every layout and view into `build/` and runs `signoff run` on every configuration |
 | `make test` | runs the unit test suites (`tests/all.tcl`) and ends with `N passed, N failed` |
 
-`make all` builds without signing off, `make ttd` redraws only the TTD cells, `make check-guard`
+`make all` builds without signing off, `make ttd` redraws only the TTD cells, `make monitor`
+stands for the monitor's layout (none yet), `make corner-table` rewrites the monitor's corner
+table from `signoff sim` runs, `make check-guard`
 proves that each pair inside the TTD cell sits in its guard ring, and `make studies` runs the switch sizing, PMOS
 finger and input topology studies. CI runs `.ci/run`, which installs the Debian packages it uses, runs
 `make all`, the tests and every `signoff run`, and prints `signoff/pending` and `tests/misses`.
@@ -35,7 +38,9 @@ of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that fa
 | configuration | cells | last line now |
 |---|---|---|
 | `signoff/primitives.toml` | the smoke cells of every generator (`smoke_cap*`, `smoke_guard_*`, `smoke_cc_*`, `smoke_mr_*`, `smoke_npn*`) | `SIGNOFF PASS` |
-| `signoff/ttd.toml` | `ttd`, `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias`, `ttd_mirrors` | `SIGNOFF FAIL` in the last `.ci/run` (commit f7eaedb): one mismatch sample's operating point failed under ngspice options that were taken out afterwards, and the output-short fault cannot be extracted. The commit after it was not run through the whole configuration. |
+| `signoff/ttd.toml` | `ttd`, `ttd_capbank`, `ttd_pair_in`, `ttd_pair_casc`, `ttd_pair_src`, `ttd_bias`, `ttd_mirrors` | `SIGNOFF OPEN`: only rows on `signoff/pending` fail |
+| `signoff/monitor.toml` | `monitor` (schematic only, with `ttd_bias`) | `SIGNOFF OPEN`: the rows wait for the layout, and the schematic meets every one |
+| `signoff/monitor_cross.toml` | `monitor`, with the resistor corners swapped (review case S4) | not run by CI until the monitor has a layout; use `signoff sim signoff/monitor_cross.toml ring --schematic` |
 
 The limits files `signoff/ttd.limits.toml` and `signoff/monitor.limits.toml` are equal copies of
 the locked specification.
@@ -195,6 +200,21 @@ The figures are from `signoff run signoff/ttd.toml` at the commit that merged th
 (issue 4). The ratio bench was checked once on the schematic at tt with M2 drawn 88u/0.3u with 22
 fingers, where it must read (22/20)/(21/20) − 1 = 4.762 %, and it read 4.7619 %.
 
+## Monitor
+
+`monitor` (netlist `monitor/monitor.spice`) gives ΔVBE of a 1:8 npn13G2 pair between `vbe1`
+and `vbe8`, and a ring-oscillator output `ring` whose frequency names the process corner. Its
+bias is an instance of `ttd_bias`. `monitor/dvbe_theory.tcl` computes (kT/q)·ln 8 and the
+error figures from the dvbe bench's table, and `monitor/readout.tcl` names the corner from ΔVBE
+and the ring frequency against `monitor/corner_table.csv`. The design, the measured table and
+the slope correction are in `doc/monitor.rst`.
+
+| port | direction | function |
+|---|---|---|
+| `vbe1`, `vbe8` | output | V_BE of Q1 and of Q8; ΔVBE is `vbe1` − `vbe8`, to be read with no DC load |
+| `ring` | output | ring oscillator, 25 MHz to 200 MHz over the corners |
+| `vdd`, `vss` | supply | 1.08 V to 1.32 V, ground |
+
 ## Documents
 
 | file | contents |
@@ -203,5 +223,7 @@ fingers, where it must read (22/20)/(21/20) − 1 = 4.762 %, and it read 4.7619 
 | `doc/ttd_capbank.rst` | the capacitor bank, its switch sizing and its measured steps |
 | `doc/ttd_topology.rst` | the input topology study and the choice of the NMOS-only input |
 | `doc/ttd.rst` | the TTD cell as a user guide: ports, floorplan, parasitics and its sign-off table |
+| `doc/monitor.rst` | the monitor as a user guide: ports, bias, ΔVBE pair, ring, read-out and its schematic table |
+| `monitor/studies/slope.rst` | three attempts at correcting the ΔVBE slope, with their figures |
 | `doc/design_review.rst` | the findings of the plan's reviews and what covers each |
 | `doc/timing.rst` | wall times of the build, the tests and each sign-off run on two cores |

@@ -219,8 +219,11 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        frequency within 5 %) and ``startup_time`` must hold. The own fault
        ``startup_removed`` leaves XM12 out. The rows are stretch rows until the monitor has a
        layout, because an own row of a cell without a layout cannot stand on the pending list.
-     - ``startup`` bench and fault ``startup_removed`` of ``signoff/monitor.toml``
-     - STARTUP_STATUS
+     - ``startup`` bench of ``signoff/monitor.toml``, patch ``tests/faults/monitor_startup_removed.patch``
+     - open: the rows pass at every corner on the schematic (worst ``startup_dvbe`` 8.8e-05 %,
+       ``startup_ring`` 0.16 %, ``startup_time`` 7.2 µs, all at ss_cold), but signoff judges no
+       stretch row under a fault, so the fault ``startup_removed`` is not listed until the rows
+       become binding with the layout
    * - S3
      - A TIA with its input at 500 mV leaves M8 about 91 mV at ff and 125 °C, where ``vcm`` is
        0.312 V. Forcing the TIA input to ``vcm`` instead drives a DC current into ``out`` that no

@@ -251,7 +251,46 @@ share their error, slope and V_CE.
 
 The start-up rows are the project's own and are stretch rows until the cell has a layout.
 
-START_TABLE
+Start-up from all-zero nodes, from ``signoff sim signoff/monitor.toml startup --schematic`` at
+the commit after afcc047, 2026-12-20. Each figure is the worst of the ramps run at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``startup_dvbe``
+     - at most 1 %
+     - 7.0e-05
+     - 8.8e-05
+     - 1.1e-05
+     - 3.7e-05
+     - 2.0e-05
+   * - ``startup_ring``
+     - at most 5 %
+     - 0.029
+     - 0.156
+     - 0.004
+     - 0.021
+     - 0.129
+   * - ``startup_time``
+     - at most 20 µs
+     - 0.57
+     - 7.16
+     - 0.95
+     - 0.16
+     - 0.47
+
+The 100 µs ramp runs at ss_cold only, the corner that the start-up was designed for. The ring
+runs through most of that ramp, and one run takes 10 to 15 minutes at ff. The 10 ns ramp runs at
+every corner, and the TTD's start-up rows ramp the same ``ttd_bias`` in 100 µs at every corner.
+The fault ``tests/faults/monitor_startup_removed.patch`` leaves XM12 out of ``ttd_bias``. It is
+not listed in ``signoff/monitor.toml`` yet, because signoff judges no stretch row under a fault.
 
 Mismatch
 --------

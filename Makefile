@@ -16,7 +16,7 @@ GUARD_DIR ?= build/mag
 GUARD_GAP ?= 2
 
 .DEFAULT_GOAL := signoff
-.PHONY: all gds smoke ttd monitor corner-table views test signoff studies clean check-guard
+.PHONY: all gds smoke ttd monitor corner-table views test signoff studies clean check-guard check-startup
 
 all: gds views
 
@@ -34,6 +34,10 @@ monitor:
 # ring frequencies of tt, ss and ff at 1.2 V for the monitor's read-out
 corner-table:
 	tclsh monitor/corner_table.tcl
+
+# the monitor's start-up rows at tt, the command of its start-up fault
+check-startup:
+	tclsh monitor/startup_check.tcl tt
 
 # no hand-over view is built yet
 views:

@@ -2,6 +2,18 @@ Monitor start-up from a cold supply
 
 xdut vbe1 vbe8 ring vdd vss monitor
 .param ramp=10n low=0 fine=1
+* slow=1 runs the 100 us ramp at every corner (signoff sim ... startup --at slow=1), not only at
+* ss_cold
+.param slow=0
+.csparam slow={slow}
+
+* time from the end of a ramp to the window
+.param dwell=12u
+.csparam dwell={dwell}
+
+* largest step in the 100 us ramp
+.param slowstep=3n
+.csparam slowstep={slowstep}
 vdd vdd 0 dc {vdd} pwl(0 {low} {ramp} {vdd})
 vss vss 0 0
 
@@ -24,8 +36,8 @@ cmark mark 0 1p
 .control
 set num_threads=1
 
-* Gear and 50 iterations a step. Steps of at most 200 ps after the 10 ns ramp and 3 ns in the
-* 100 us ramp. With 3 ns steps after the 10 ns ramp the core's turn-on ends the run with
+* Gear and 50 iterations a step. Steps of at most 200 ps in the reference and after the 10 ns
+* ramp, and 3 ns in the 100 us ramp. With 3 ns steps after the 10 ns ramp the core's turn-on ends the run with
 * "timestep too small" in an npn13G2 at tt, ff_cold and ff_hot.
 option method=gear itl4=50
 
@@ -36,8 +48,6 @@ option method=gear itl4=50
 set lead = 50n
 set lead_ref = 1u
 set window = 400n
-set after_fast = 12u
-set after_slow = 12u
 
 * operating point as the reference
 op
@@ -50,15 +60,19 @@ set dip = "$&dip"
 let dvbe_op_mv = dvbe*1000
 echo "dvbe_op_mv = $&dvbe_op_mv"
 
-* The 100 us ramp runs only at 1.08 V and -40 C (ss_cold), the start-up's design corner. The ring
-* runs through most of that ramp, and a run at ff takes 10 to 15 minutes at any step that
-* converges. The TTD's start-up bench ramps the same bias in 100 us at every corner.
+* The 100 us ramp runs at 1.08 V and -40 C (ss_cold), the start-up's design corner, and at every
+* corner with slow=1. The ring runs through most of that ramp, and a run at ff takes 10 to 15
+* minutes at any step that converges, so CI runs it at ss_cold only. The TTD's start-up bench
+* ramps the same bias in 100 us at every corner.
 set ramps = ( 0 10n )
 let celsius = v(celsius)
 if celsius < 0
   if v(vdd) < 1.1
     set ramps = ( 0 10n 100u )
   end
+end
+if slow > 0
+  set ramps = ( 0 10n 100u )
 end
 
 * ramp 0 is the reference: from the kicked operating point, with VDD dipped by 100 mV and back
@@ -72,11 +86,7 @@ foreach ramp $ramps
   else
     alterparam low = 0
     alterparam ramp = $ramp
-    if $ramp = 10n
-      let stop = $ramp + $after_fast + $lead + $window
-    else
-      let stop = $ramp + $after_slow + $lead + $window
-    end
+    let stop = $ramp + dwell + $lead + $window
   end
   let paced = stop - $lead - $window
   set stop = "$&stop"
@@ -85,13 +95,21 @@ foreach ramp $ramps
   save v(vbe1) v(vbe8) v(ring)
 
   if $ramp = 0
-    tran 20p $stop
+    tran 10n $stop 0 200p
   else
     if $ramp = 10n
       tran 10n $stop 0 200p uic
     else
-      tran 10n $stop 0 3n uic
+      let stepmax = slowstep
+      tran 10n $stop 0 $&stepmax uic
     end
+  end
+
+  * give no figure of a run that tran left early
+  let ended = vecmax(time)
+  if ended < $stop - 1p
+    echo "error: the run of the $ramp ramp ended at $&ended s, before $stop s"
+    continue
   end
 
   * rising crossings of ring through half the supply inside the window
@@ -145,12 +163,19 @@ foreach ramp $ramps
     echo "dvbe_error_pct = $&dvbe_error"
 
     * settling: last time dVBE leaves the 1 % band, after the ramp
+    * Where it leaves the band inside the window, the run ends before dVBE settles and its
+    * settling time is not known, so the run is void rather than given the run's length.
     let outside = abs(dvbe/$dvbe_op - 1) gt 0.01
-    let settle = (vecmax(time*outside) - $ramp)*1e6
-    if settle < 0
-      let settle = 0
+    let leaves = vecmax(time*outside)
+    if leaves ge begin
+      echo "error: dVBE leaves the 1 % band inside the window, after the $ramp ramp"
+    else
+      let settle = (leaves - $ramp)*1e6
+      if settle < 0
+        let settle = 0
+      end
+      echo "settle_us = $&settle"
     end
-    echo "settle_us = $&settle"
   end
 end
 .endc

@@ -22,7 +22,8 @@ On a machine with the tools below, these two commands do the whole set-up and ru
 
 `make all` builds without signing off, `make ttd` redraws only the TTD cells, `make monitor`
 stands for the monitor's layout (none yet), `make corner-table` rewrites the monitor's corner
-table from `signoff sim` runs, `make check-guard`
+table from `signoff sim` runs, `make check-startup` runs the monitor's start-up bench at tt
+against its start-up rows (the command of the fault `startup_removed`), `make check-guard`
 proves that each pair inside the TTD cell sits in its guard ring, and `make studies` runs the switch sizing, PMOS
 finger and input topology studies. CI runs `.ci/run`, which installs the Debian packages it uses, runs
 `make all`, the tests and every `signoff run`, and prints `signoff/pending` and `tests/misses`.

@@ -216,14 +216,20 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        from all-zero nodes with a VDD ramp of 10 ns at every corner and of 100 µs at ss_cold
        (the start-up's design corner), and the own rows
        ``startup_dvbe`` (ΔVBE within 1 % of its operating point), ``startup_ring`` (ring
-       frequency within 5 %) and ``startup_time`` must hold. The own fault
-       ``startup_removed`` leaves XM12 out. The rows are stretch rows until the monitor has a
-       layout, because an own row of a cell without a layout cannot stand on the pending list.
-     - ``startup`` bench of ``signoff/monitor.toml``, patch ``tests/faults/monitor_startup_removed.patch``
-     - open: the rows pass at every corner on the schematic (worst ``startup_dvbe`` 8.8e-05 %,
-       ``startup_ring`` 0.16 %, ``startup_time`` 7.2 µs, all at ss_cold), but signoff judges no
-       stretch row under a fault, so the fault ``startup_removed`` is not listed until the rows
-       become binding with the layout
+       frequency within 5 %) and ``startup_time`` must hold. A run in which ΔVBE still leaves
+       the 1 % band inside the measured window is void, so an unsettled ΔVBE cannot pass as a
+       settling time. The own fault ``startup_removed`` leaves XM12 out. The rows are stretch
+       rows until the monitor has a layout, because an own row of a cell without a layout
+       cannot stand on the pending list, and signoff judges no stretch row under a fault. Until
+       then the fault's command is ``make check-startup``, which runs the bench at tt with the
+       window 2 µs after each ramp and holds each ramp to the three rows
+       (``monitor/startup_check.tcl``, tested by ``tests/startup_check.test``).
+     - ``startup`` bench and fault ``startup_removed`` of ``signoff/monitor.toml``, patch
+       ``tests/faults/monitor_startup_removed.patch``
+     - closed on the schematic: the rows pass at every corner (worst ``startup_dvbe`` 8.8e-05 %,
+       ``startup_ring`` 0.16 %, ``startup_time`` 7.2 µs, all at ss_cold), and under the fault
+       ``make check-startup`` fails at tt because ΔVBE never enters the band. The fault moves
+       to ``fails = "spec:startup_dvbe"`` when the rows become binding with the layout.
    * - S3
      - A TIA with its input at 500 mV leaves M8 about 91 mV at ff and 125 °C, where ``vcm`` is
        0.312 V. Forcing the TIA input to ``vcm`` instead drives a DC current into ``out`` that no

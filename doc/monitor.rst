@@ -180,7 +180,7 @@ Testbenches
      - ``idd_ua``, the mean supply current over the same 20 whole ring periods
    * - ``startup``
      - ``dvbe_error_pct``, ``ring_error_pct`` and ``settle_us`` from all-zero nodes after a VDD
-       ramp of 10 ns, and of 100 µs at ss_cold
+       ramp of 10 ns, and of 100 µs at ss_cold (at every corner with ``--at slow=1``)
    * - ``ring_table``
      - ``freq_mhz`` and ``dvbe_mv`` for the corner table
 
@@ -199,6 +199,7 @@ share their error, slope and V_CE.
 
 .. list-table::
    :header-rows: 1
+
    * - row
      - limit
      - tt

@@ -36,11 +36,6 @@ cmark mark 0 1p
 .control
 set num_threads=1
 
-* Gear and 50 iterations a step. Steps of at most 200 ps in the reference and after the 10 ns
-* ramp, and 3 ns in the 100 us ramp. With 3 ns steps after the 10 ns ramp the core's turn-on ends the run with
-* "timestep too small" in an npn13G2 at tt, ff_cold and ff_hot.
-option method=gear itl4=50
-
 * paced part of each run, lead + window
 * The ring and dVBE are measured over the window. It must hold three rising edges, and 400 ns
 * holds ten at 25 MHz, the ring's slowest corner (ss_cold). dVBE takes 7.5 us to settle at
@@ -93,6 +88,11 @@ foreach ramp $ramps
   alterparam fine = $&paced
   reset
   save v(vbe1) v(vbe8) v(ring)
+
+  * set the method after reset, which drops options set here
+  * Gear and 50 iterations a step. Steps of at most 200 ps in the reference and after the 10 ns
+  * ramp, and slowstep (3 ns) in the 100 us ramp.
+  option method=gear itl4=50
 
   if $ramp = 0
     tran 10n $stop 0 200p

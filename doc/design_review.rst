@@ -13,7 +13,7 @@ The reviewer read the plan, the locked specification and a description of the pr
 ran no simulation.
 
 Rows L1 to L4 were found while the whole TTD cell was laid out and signed off on its extracted
-netlist (issue 9). Rows M1 to M5 were found while the monitor was built as a schematic
+netlist (issue 9). Rows M1 to M6 were found while the monitor was built as a schematic
 (issue 10). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
 was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
@@ -213,22 +213,23 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        can start from the on-state, so a missing or weak start-up circuit passes.
      - serious
      - The monitor's bias is ``ttd_bias`` with its start-up device. The ``startup`` bench starts
-       from all-zero nodes with a VDD ramp of 10 ns at every corner and of 100 µs at ss_cold
-       (the start-up's design corner), and the own rows
+       from all-zero nodes with a VDD ramp of 10 ns and of 100 µs at every corner (in CI the
+       100 µs ramp at ss_cold only, row M5), and the own rows
        ``startup_dvbe`` (ΔVBE within 1 % of its operating point), ``startup_ring`` (ring
        frequency within 5 %) and ``startup_time`` must hold. A run in which ΔVBE still leaves
        the 1 % band inside the measured window is void, so an unsettled ΔVBE cannot pass as a
        settling time. The own fault ``startup_removed`` leaves XM12 out. The rows are stretch
        rows until the monitor has a layout, because an own row of a cell without a layout
        cannot stand on the pending list, and signoff judges no stretch row under a fault. Until
-       then the fault's command is ``make check-startup``, which runs the bench at tt with the
-       window 2 µs after each ramp and holds each ramp to the three rows
+       then the fault's command is ``make check-startup``, which runs the bench at tt and
+       holds each ramp to the three rows
        (``monitor/startup_check.tcl``, tested by ``tests/startup_check.test``).
      - ``startup`` bench and fault ``startup_removed`` of ``signoff/monitor.toml``, patch
        ``tests/faults/monitor_startup_removed.patch``
-     - closed on the schematic: the rows pass at every corner (worst ``startup_dvbe`` 8.8e-05 %,
-       ``startup_ring`` 0.16 %, ``startup_time`` 7.2 µs, all at ss_cold), and under the fault
-       ``make check-startup`` fails at tt because ΔVBE never enters the band. The fault moves
+     - closed on the schematic: the rows pass at every corner after both ramps (worst
+       ``startup_dvbe`` 2.5e-04 % at ff_cold, ``startup_ring`` 0.013 % and ``startup_time``
+       7.2 µs at ss_cold, run of row M5), and under the fault ``make check-startup`` fails at
+       tt because ΔVBE never enters the band. The fault moves
        to ``fails = "spec:startup_dvbe"`` when the rows become binding with the layout.
    * - S3
      - A TIA with its input at 500 mV leaves M8 about 91 mV at ff and 125 °C, where ``vcm`` is
@@ -510,14 +511,23 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - ``startup`` rows of ``signoff/ttd.toml`` and ``signoff/monitor.toml``
      - closed
    * - M5
-     - The monitor's ring runs through most of a 100 µs supply ramp, and one such start-up run
-       takes 10 to 15 minutes at ff at any time step that converges (200 ps and 3 ns tried), so
-       the start-up rows at all five corners with both ramps would cost about 77 CPU-minutes.
+     - The monitor's ring runs through most of a 100 µs supply ramp, so one start-up run with
+       that ramp takes about 22 minutes at ff, and both ramps at all five corners cost about 63
+       CPU-minutes.
      - minor
-     - The 100 µs ramp runs at ss_cold only, the corner that the start-up was designed for and
-       the slowest start (7.2 µs after the 10 ns ramp). The 10 ns ramp runs at every corner.
-       The TTD's start-up rows ramp the same ``ttd_bias`` in 100 µs at every corner. The issue
-       asks for both ramps at every corner, so this stays open.
-     - ``startup`` bench of ``signoff/monitor.toml``
-     - open
-
+     - The bench runs the 100 µs ramp at ss_cold in CI, the start-up's design corner, and at
+       every corner with ``--at slow=1``. The 10 ns ramp runs at every corner in CI.
+     - ``signoff sim signoff/monitor.toml startup --schematic --at slow=1 -j 5`` at commit
+       5312fae: every row met at every corner after both ramps (``doc/monitor.rst``)
+     - closed on the schematic; CI runs the 100 µs ramp at ss_cold only
+   * - M6
+     - ngspice's ``reset`` drops the options that the ``option`` command set before it. The
+       monitor's start-up bench set Gear once before its loop of ``reset`` and ``tran``, so every
+       run used the trapezoidal method, and the 100 µs ramp ended in "timestep too small" in an
+       npn13G2 at tt, ff_cold and ff_hot at any step from 1 ns to 3 ns.
+     - minor
+     - The option is set after each ``reset``. With Gear the 100 µs ramp runs at 3 ns steps at
+       every corner, and a run at tt takes about half as long. The TTD's benches
+       already set their options after ``reset``.
+     - ``startup`` bench of ``signoff/monitor.toml``; the run of row M5
+     - closed

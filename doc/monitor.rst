@@ -252,8 +252,9 @@ share their error, slope and V_CE.
 
 The start-up rows are the project's own and are stretch rows until the cell has a layout.
 
-Start-up from all-zero nodes, from ``signoff sim signoff/monitor.toml startup --schematic`` at
-the commit after afcc047, 2026-12-20. Each figure is the worst of the ramps run at that corner.
+Start-up from all-zero nodes, from ``signoff sim signoff/monitor.toml startup --schematic --at
+slow=1 -j 5`` at commit 5312fae, 2026-12-20, which runs the 100 µs ramp at every corner. Each
+figure is the worse of the two ramps at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -267,31 +268,41 @@ the commit after afcc047, 2026-12-20. Each figure is the worst of the ramps run 
      - ff_hot
    * - ``startup_dvbe``
      - at most 1 %
-     - 7.0e-05
-     - 8.8e-05
-     - 1.1e-05
-     - 3.7e-05
-     - 2.0e-05
+     - 7.1e-05
+     - 8.7e-05
+     - 1.3e-05
+     - 2.5e-04
+     - 5.9e-05
    * - ``startup_ring``
      - at most 5 %
-     - 0.029
-     - 0.156
-     - 0.004
-     - 0.021
-     - 0.129
+     - 0.0018
+     - 0.013
+     - 0.0035
+     - 0.0020
+     - 0.0017
    * - ``startup_time``
      - at most 20 µs
      - 0.57
      - 7.16
      - 0.95
      - 0.16
-     - 0.47
+     - 0.46
 
-The 100 µs ramp runs at ss_cold only, the corner that the start-up was designed for. The ring
-runs through most of that ramp, and one run takes 10 to 15 minutes at ff. The 10 ns ramp runs at
-every corner, and the TTD's start-up rows ramp the same ``ttd_bias`` in 100 µs at every corner.
-The fault ``tests/faults/monitor_startup_removed.patch`` leaves XM12 out of ``ttd_bias``. It is
-not listed in ``signoff/monitor.toml`` yet, because signoff judges no stretch row under a fault.
+The slowest start is after the 10 ns ramp at ss_cold. After the 100 µs ramp ΔVBE is within
+1 % by the end of the ramp at every corner except ss_cold, where it takes another 2.9 µs.
+
+A run at ff with the 100 µs ramp takes about 22 minutes, because the ring runs through most of
+the ramp, so CI runs that ramp at ss_cold only, the corner that the start-up was designed for.
+Run the bench with ``--at slow=1`` after a change to the bias or the ring. The window starts
+12 µs after each ramp at ss_cold and 3 µs after it at the other corners, where ΔVBE settles
+within 1 µs. A run in which ΔVBE still leaves the 1 % band inside the window is void, so a
+slower start cannot pass for a settled one.
+
+The fault ``tests/faults/monitor_startup_removed.patch`` leaves XM12 out of ``ttd_bias``.
+Signoff judges no stretch row under a fault, so until the start-up rows become binding with
+the layout the fault's command is ``make check-startup``. It runs the bench at tt and holds
+each ramp to the three rows. On the design it passes in about 2 minutes. Under the fault ΔVBE
+reads 444.9 mV against 53.4 mV and the ring stops, so the check fails.
 
 Mismatch
 --------

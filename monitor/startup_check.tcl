@@ -4,10 +4,6 @@
 # signoff/monitor.toml stay stretch rows and no fault can be judged on them. This check runs the
 # startup bench with signoff sim and holds every ramp to those rows' limits. It is the command of
 # the fault startup_removed until the monitor has a layout (issue 17).
-#
-# The window starts 2 us after each ramp instead of 12 us, to keep the two runs of the fault
-# short. dVBE must then be within 1 % within 2 us of the ramp, a tenth of startup_time, which
-# the monitor meets at tt (0.57 us) but not at ss_cold (7.2 us).
 
 proc read_text {path} {
     set channel [open $path]
@@ -114,7 +110,7 @@ proc main {corners} {
     set out build/startup_check
     puts "startup check: signoff sim startup at $corners"
     set status [catch {exec signoff sim signoff/monitor.toml startup --schematic \
-        --corner [join $corners ,] --at dwell=2u --out $out 2>@1} output]
+        --corner [join $corners ,] --out $out 2>@1} output]
     if {$status && ![string match "*CHILDSTATUS*" $::errorCode]} {
         error "signoff sim did not run: $output"
     }
@@ -122,7 +118,7 @@ proc main {corners} {
     # Hold every ramp at every corner to the rows
     set failed 0
     foreach corner $corners {
-        set log [file join $out spec startup ${corner}_dwell_2u run.log]
+        set log [file join $out spec startup $corner run.log]
         if {[catch {check_log [read_text $log] $rows} found]} {
             puts "startup check: $corner: $found"
             incr failed

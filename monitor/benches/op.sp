@@ -8,6 +8,10 @@ vss vss 0 0
 * would leave the ring at its metastable point and its current with it.
 .ic v(xdut.xring.n1)=0
 
+* stop the transient at the 31st rising edge of the output
+.option autostop
+.meas tran stop_s when v(ring)={vdd/2} rise=31
+
 .control
 set num_threads=1
 tran 0.1n 2.4u

@@ -8,6 +8,11 @@ vss vss 0 0
 * away from the ring's metastable point.
 .ic v(xdut.xring.n1)=0
 
+* stop each transient at the 31st rising edge of the output
+* The threshold is the corner supply's, which the output crosses at 1.08 V and 1.32 V too.
+.option autostop
+.meas tran stop_s when v(ring)={vdd/2} rise=31
+
 .control
 set num_threads=1
 
@@ -26,8 +31,8 @@ foreach supply $nominal 1.08 1.32
     tran 0.1n 2.4u
 
     * Rising edges 10 and 30 bound twenty whole periods, after the bias has
-    * recovered from the kick. The 2.4 us run holds 30 periods down to
-    * 12.5 MHz, against 25 MHz at ss_cold.
+    * recovered from the kick. The run stops at edge 31, and at 2.4 us at the
+    * latest, which holds 30 periods down to 12.5 MHz, against 25 MHz at ss_cold.
     let half = $supply/2
     let edge_first = 0
     let edge_middle = 0

@@ -7,10 +7,6 @@ xdut vbe1 vbe8 ring vdd vss monitor
 .param slow=0
 .csparam slow={slow}
 
-* time from the end of a ramp to the window
-.param dwell=12u
-.csparam dwell={dwell}
-
 * largest step in the 100 us ramp
 .param slowstep=3n
 .csparam slowstep={slowstep}
@@ -38,8 +34,8 @@ set num_threads=1
 
 * paced part of each run, lead + window
 * The ring and dVBE are measured over the window. It must hold three rising edges, and 400 ns
-* holds ten at 25 MHz, the ring's slowest corner (ss_cold). dVBE takes 7.5 us to settle at
-* ss_cold after the 10 ns ramp, and the ring about ten periods after the reference's kick.
+* holds ten at 25 MHz, the ring's slowest corner (ss_cold). The ring settles about ten periods
+* after the reference's kick.
 set lead = 50n
 set lead_ref = 1u
 set window = 400n
@@ -56,19 +52,24 @@ let dvbe_op_mv = dvbe*1000
 echo "dvbe_op_mv = $&dvbe_op_mv"
 
 * The 100 us ramp runs at 1.08 V and -40 C (ss_cold), the start-up's design corner, and at every
-* corner with slow=1. The ring runs through most of that ramp, and a run at ff takes 10 to 15
-* minutes at any step that converges, so CI runs it at ss_cold only. The TTD's start-up bench
-* ramps the same bias in 100 us at every corner.
+* corner with slow=1. The ring runs through most of that ramp, and a run at ff takes about 22
+* minutes, so CI runs it at ss_cold only. The TTD's start-up bench ramps the same bias in 100 us
+* at every corner.
+* dVBE settles 7.2 us after the 10 ns ramp at ss_cold and within 1 us at the other corners. A
+* dVBE that has not settled by the window voids the run, so the shorter wait cannot pass it.
 set ramps = ( 0 10n )
+let wait = 3u
 let celsius = v(celsius)
 if celsius < 0
   if v(vdd) < 1.1
     set ramps = ( 0 10n 100u )
+    let wait = 12u
   end
 end
 if slow > 0
   set ramps = ( 0 10n 100u )
 end
+set wait = "$&wait"
 
 * ramp 0 is the reference: from the kicked operating point, with VDD dipped by 100 mV and back
 * in 10 ns
@@ -81,7 +82,7 @@ foreach ramp $ramps
   else
     alterparam low = 0
     alterparam ramp = $ramp
-    let stop = $ramp + dwell + $lead + $window
+    let stop = $ramp + $wait + $lead + $window
   end
   let paced = stop - $lead - $window
   set stop = "$&stop"

@@ -13,7 +13,7 @@ The reviewer read the plan, the locked specification and a description of the pr
 ran no simulation.
 
 Rows L1 to L4 were found while the whole TTD cell was laid out and signed off on its extracted
-netlist (issue 9), and L5 in the first ``.ci/run`` of issue 10. Rows M1 to M6 were found while the monitor was built as a schematic
+netlist (issue 9), and L5 in the ``.ci/run`` of issue 10. Rows M1 to M6 were found while the monitor was built as a schematic
 (issue 10). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
 was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
@@ -480,17 +480,19 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        ``.ci/run`` of commit b0780ce the operating point of mismatch sample 27 at code 4 failed
        dynamic gmin, true gmin and source stepping and the transient fallback, so ``rin_spread``
        gave no value and the run ended ``SIGNOFF FAIL``, while every other code of that sample
-       converged. Magic's extraction differs by about 0.05 % between runs, so such a failure
-       need not repeat.
+       converged. With a gmin of 1e-11 the same happened to sample 22 at code 7 in the
+       ``.ci/run`` of commit 28eac07. Magic's extraction differs by about 0.05 % between runs,
+       so a failure moves from sample to sample.
      - serious
-     - ``gmin=1e-11`` instead of ngspice's 1e-12 in ``signoff/ttd.toml``. The failing deck then
-       converges, and R_in of that sample moves from 242.703 Ω to 242.702 Ω. On the same deck a
-       1 GΩ ``rshunt`` converged too. With 20 source steps or ``itl1=300`` dynamic gmin stepping
-       still failed at code 4, and with 20 gmin steps the run had not finished code 0 after two
-       minutes and was stopped.
-     - ``signoff run signoff/ttd.toml --only spec`` at commit 5df6569 with the new option: all
-       45 AC runs converge, spec OPEN with 25 of 26 rows (only ``veriloga_delay``)
-     - closed for the runs made; one failure in about 630 operating points can recur
+     - ``gmin=1e-10`` instead of ngspice's 1e-12 in ``signoff/ttd.toml``. Both failing decks then
+       converge, and R_in moves by about 0.01 % (242.702 Ω to 242.688 Ω in sample 27). A 1 GΩ
+       ``rshunt`` converged too but moved R_in by 1.7 % and left singular-matrix warnings in the
+       AC sweep. With 20 source steps or ``itl1=300`` dynamic gmin stepping still failed, and
+       KLU failed in seven of 40 samples.
+     - The two failing decks, each run once with ngspice at each setting; the ``.ci/run`` of the
+       final commit of issue 10
+     - open: one failure in several hundred operating points can recur, and only whole runs of
+       the table show it
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

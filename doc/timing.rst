@@ -1,10 +1,10 @@
 Run times
 =========
 
-The times below come from one ``.ci/run`` of commit f7eaedb on a clean clone with an empty
+The times below come from one ``.ci/run`` of commit 1f9ff58 on a clean clone with an empty
 ``HOME``, confined to two cores with ``taskset -c 0,1``, on 2026-12-20 with signoff 1.6c. The
-other six cores ran other jobs at the same time, which were kept off cores 0 and 1. The times are
-read from the file times of the run's outputs.
+other six cores were idle. The times are read from the file times of the run's outputs and from
+the times that signoff prints.
 
 .. list-table::
    :header-rows: 1
@@ -12,36 +12,30 @@ read from the file times of the run's outputs.
    * - step
      - wall time
      - result
-   * - ``make all``
-     - 11 s
-     - every layout drawn
-   * - ``make check-guard`` and ``make test``
-     - 1 min 47 s
-     - ``617 passed, 0 failed``
+   * - ``make all``, ``make check-guard`` and ``make test``
+     - 2 min 11 s
+     - ``769 passed, 0 failed``
    * - ``signoff run signoff/primitives.toml``
-     - 61 s
+     - 67 s
      - ``SIGNOFF PASS``
-   * - ``signoff run signoff/ttd.toml``, checks before the table
-     - about 2 min
-     - DRC, LVS and extraction of seven cells pass
    * - ``signoff run signoff/ttd.toml``, the table
-     - 38 min 39 s (2319 s)
-     - 24 of 26 rows; one mismatch sample failed its operating point
+     - 62 min 22 s (3742 s)
+     - 25 of 26 rows; the 45 runs of the ``ac`` bench took 33 min 3 s
    * - ``signoff run signoff/ttd.toml``, the faults
-     - 9 min 2 s (542 s)
-     - 3 of 5 faults caught; ``wide_input_device`` is not caught and
-       ``output_shorted_to_vdd`` cannot be extracted
+     - 13 min 7 s (787 s)
+     - 3 of 5 faults caught; ``wide_input_device`` is not caught and ``output_shorted_to_vdd`` cannot be extracted
+   * - ``signoff run signoff/monitor.toml``
+     - about 10 min 30 s (table 465 s, faults 159 s)
+     - ``SIGNOFF OPEN``; both faults caught
 
-The whole ``.ci/run`` took 50 min 45 s (3045 s) and ended ``620 passed, 1 failed``, the
-failure being ``signoff/ttd.toml``. The table of the laid-out TTD holds 45 runs of the ``ac`` bench (five corners and 40 mismatch
-samples), which take about half of it, and the four transients of the ``settle`` bench at each
-corner, which take about a quarter. The extracted netlist holds one PSP transistor for each
-finger, about 330 in all, and every operating point goes through gmin stepping, because plain
-Newton iteration from zero does not find the bias's on-state. The ``ac`` and ``level`` benches
-now solve fewer operating points (14 instead of 21 in ``ac``). The options ``noopiter
-gminfactor=5 itl2=20``, which were set in this run, roughly halved the iterations of each
-operating point, but one mismatch sample failed under them, so the commit after this run goes
-back to ngspice's default search. That makes the ``ac`` runs about 1.5 times longer, and the
-whole run is expected to exceed the 60 minutes that CI allows on two cores. The ripple bench is
-not listed at all, because one run of it did not finish within 30 minutes on the extracted
-netlist.
+The whole ``.ci/run`` took 89 min 14 s (5354 s) and ended ``774 passed, 0 failed``. This is over the 60 minutes that CI
+may take on two cores. Two benches of the TTD table take most of it, and the specification
+fixes both: the ``ac`` bench runs at five corners and in 40 mismatch samples, and each run
+solves 14 operating points on the extracted netlist (about 4.5 s each, through gmin stepping),
+and the ``settle`` bench runs four 1 µs transients at 0.2 ns steps at each corner. Neither
+``noopiter`` (8 % faster) nor nodesets on the bias nets (slower) shortened an operating point,
+and KLU, 1.6 times faster, failed the operating point in seven of 40 samples.
+
+The monitor's ``ring`` and ``op`` benches stop at the 31st rising edge, and its start-up window
+opens 3 µs after the ramp except at ss_cold, which brought its table from about 8 CPU-minutes a
+corner to about 3 at ff_hot.

@@ -265,6 +265,15 @@ converged (R_in = 241.1 Ω). The schematic figures come from ``signoff sim signo
 --schematic --samples 0`` at commit f7eaedb. The cell blocks' own rows (bank steps, pair ratios,
 bias current and start-up) pass on the extracted cells as in ``README.md``.
 
+The ``.ci/run`` of commit 1f9ff58 (2026-12-20, signoff 1.6c, two cores), with ``gmin=1e-10``
+and ngspice's default operating-point search, gave the same worst figures to within 0.1 %
+except three. ``vdd_sensitivity`` is 1.97 % at ff_cold (margin 3.03 %), ``settle_pm`` is
+0.382 mV at ff_cold (margin 0.62 mV) and ``startup_time`` is 6.22 µs at ss_cold. In that run the
+operating point of the ``vdd`` and ``settle`` benches at ff_cold was found only by ngspice's
+transient fallback. All 40 mismatch samples converged, with ``rin_spread`` from 225.4 Ω to
+267.5 Ω (margin 2.5 Ω at sample 17), and the faults ``open_thermometer_cap``,
+``startup_removed`` and ``guard_ring_deleted`` were caught.
+
 The rows that moved most after extraction are the input capacitance and everything built on
 it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the
 wiring of ``in``, which the schematic leaves out, so C_0 rises by about a quarter and the

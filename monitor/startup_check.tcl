@@ -5,21 +5,7 @@
 # startup bench with signoff sim and holds every ramp to those rows' limits. It is the command of
 # the fault startup_removed until the monitor has a layout (issue 17).
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc is_number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-# Split a TOML text into its [[...]] tables
-proc tables {text} {
-    lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end
-}
+source [file join [file dirname [file normalize [info script]]] .. checks text.tcl]
 
 # Read the figure and the max of one spec row
 proc row_limit {text row} {

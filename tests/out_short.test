@@ -10,6 +10,7 @@ set work [file join $root build tests out_short]
 file delete -force $work
 file mkdir $work
 set env(OMP_NUM_THREADS) 1
+source [file join $root checks text.tcl]
 
 # signoff refuses to extract the layout of the fault output_shorted_to_vdd, because its Metal4
 # strap joins the ports out and vdd, so spec:supply_current gives no value under it. This check
@@ -24,27 +25,11 @@ set env(OMP_NUM_THREADS) 1
 # can, so with it in place of the hold the short need not lift the supply current over the
 # limit. The hold, not the cell, makes this fault visible in supply_current.
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-proc is_number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-# Split a TOML text into its [[...]] tables
-proc tables {text} {
-    lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end
 }
 
 # Read one bound of a spec row

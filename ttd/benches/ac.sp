@@ -24,6 +24,20 @@ ehold hold 0 filtered 0 1
 rhold hold sense 20
 vout sense out 0
 
+* operating-point check of the bench, outside the cell
+* Two equal diode branches fed from a copy of vdd through 100 Mohm, one with 159 pF on its diode,
+* a time constant of about 0.5 ms. In a DC solution their currents are equal. When every
+* stepping method fails, ngspice takes the end of a short transient from zero instead, and there
+* the slow branch lags far behind (doc/design_review.rst, L6). A sweep whose operating point
+* lags is run again at another gmin.
+ecanary canary 0 vdd 0 1
+rcanarya canary cana 100meg
+dcanarya cana 0 dcanary
+rcanaryb canary canb 100meg
+ccanaryb canb 0 159p
+dcanaryb canb 0 dcanary
+.model dcanary d
+
 .control
 set num_threads=1
 
@@ -39,7 +53,24 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
     set bit = "$&bit"
     alter vb$bit dc = $high
   end
-  ac lin 3 9.95meg 10.05meg
+  * the sweep, again at another gmin if its operating point is not a DC solution
+  set done = 0
+  foreach gtry 1e-10 3e-11 3e-10
+    if $done = 0
+      option gmin=$gtry
+      ac lin 3 9.95meg 10.05meg
+      let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
+      if skew < 1e-3
+        set done = 1
+      else
+        echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+      end
+    end
+  end
+  option gmin=1e-10
+  if $done = 0
+    echo "error: no DC operating point at any of three gmin values"
+  end
   let h = i(vout)
   let phase = cph(h)
   let delay = -(phase[2] - phase[0])/(2*pi*0.1e6)*1e12
@@ -59,7 +90,24 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
     let c0 = imag(1/zin[1])/(2*pi*10e6)*1e15
     echo "rin_ohm = $&rin"
     echo "c0_ff = $&c0"
-    ac lin 3 0.995meg 1.005meg
+    * the sweep, again at another gmin if its operating point is not a DC solution
+    set done = 0
+    foreach gtry 1e-10 3e-11 3e-10
+      if $done = 0
+        option gmin=$gtry
+        ac lin 3 0.995meg 1.005meg
+        let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
+        if skew < 1e-3
+          set done = 1
+        else
+          echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+        end
+      end
+    end
+    option gmin=1e-10
+    if $done = 0
+      echo "error: no DC operating point at any of three gmin values"
+    end
     let phase = cph(i(vout))
     let early = -(phase[2] - phase[0])/(2*pi*0.01e6)*1e12
     set early$code = "$&early"
@@ -69,7 +117,24 @@ end
 * delay at full code from 1 MHz to 5 MHz, on one grid of 5 kHz
 * Every AC sweep solves its own operating point, so the points 1 % apart around 1 MHz, 2 MHz
 * and 5 MHz share one sweep. They are points 0 and 2, 199 and 203, and 796 and 806.
-ac lin 807 0.995meg 5.025meg
+* the sweep, again at another gmin if its operating point is not a DC solution
+set done = 0
+foreach gtry 1e-10 3e-11 3e-10
+  if $done = 0
+    option gmin=$gtry
+    ac lin 807 0.995meg 5.025meg
+    let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
+    if skew < 1e-3
+      set done = 1
+    else
+      echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+    end
+  end
+end
+option gmin=1e-10
+if $done = 0
+  echo "error: no DC operating point at any of three gmin values"
+end
 let phase = cph(i(vout))
 let early = -(phase[2] - phase[0])/(2*pi*0.01e6)*1e12
 set early10 = "$&early"
@@ -106,7 +171,24 @@ echo "tune_ps = $&tune"
 * delay at full code from 20 MHz to 50 MHz, on one grid of 50 kHz
 * The points 1 % apart around 20, 30, 40 and 50 MHz are 0 and 4, 199 and 205, 398 and 406, and
 * 597 and 607.
-ac lin 608 19.9meg 50.25meg
+* the sweep, again at another gmin if its operating point is not a DC solution
+set done = 0
+foreach gtry 1e-10 3e-11 3e-10
+  if $done = 0
+    option gmin=$gtry
+    ac lin 608 19.9meg 50.25meg
+    let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
+    if skew < 1e-3
+      set done = 1
+    else
+      echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+    end
+  end
+end
+option gmin=1e-10
+if $done = 0
+  echo "error: no DC operating point at any of three gmin values"
+end
 let phase = cph(i(vout))
 let gd = -(phase[4] - phase[0])/(2*pi*0.2e6)*1e12
 set band20 = "$&gd"

@@ -16,7 +16,11 @@ vb9 b9 0 0
 
 * no signal, output held at vcm through 20 ohm
 iin 0 in 0
-ehold hold 0 vcm 0 1
+* The 1 Mohm in the copy of vcm lets the operating point at ff_cold converge (doc/design_review.rst,
+* L6). No current flows in it at DC.
+efollow level 0 vcm 0 1
+rfilter level filtered 1meg
+ehold hold 0 filtered 0 1
 rhold hold out 20
 
 * copy M9 on pb, on a supply of its own so that idd leaves the copy out
@@ -27,11 +31,42 @@ xcopy drain gate supply supply sg13_lv_pmos w=24u l=4u ng=6
 vsupply supply 0 {vdd}
 vdrain drain 0 0.3
 
+* operating-point check of the bench, outside the cell
+* Two equal diode branches fed from a copy of vdd through 100 Mohm, one with 159 pF on its diode,
+* a time constant of about 0.5 ms. In a DC solution their voltages are equal. When every
+* stepping method fails, ngspice takes the end of a short transient from zero instead, and there
+* the slow branch lags far behind (doc/design_review.rst, L6). An operating point that lags is
+* solved again at another gmin.
+ecanary canary 0 vdd 0 1
+rcanarya canary cana 100meg
+dcanarya cana 0 dcanary
+rcanaryb canary canb 100meg
+ccanaryb canb 0 159p
+dcanaryb canb 0 dcanary
+.model dcanary d
+
 .control
 set num_threads=1
 
 * code 0
-op
+* the operating point, again at another gmin if it is not a DC solution
+set done = 0
+foreach gtry 1e-10 3e-11 3e-10
+  if $done = 0
+    option gmin=$gtry
+    op
+    let lag = abs(v(cana) - v(canb))
+    if lag < 1e-4
+      set done = 1
+    else
+      echo "no DC operating point at gmin $gtry, the canary lags by $&lag V"
+    end
+  end
+end
+option gmin=1e-10
+if $done = 0
+  echo "error: no DC operating point at any of three gmin values"
+end
 let idd = -i(vdd)*1e3
 let iref = i(vdrain)*1e6
 echo "idd_ma = $&idd"
@@ -43,7 +78,24 @@ set high = "$&high"
 foreach bit 0 1 2 3 4 5 6 7 8 9
   alter vb$bit dc = $high
 end
-op
+* the operating point, again at another gmin if it is not a DC solution
+set done = 0
+foreach gtry 1e-10 3e-11 3e-10
+  if $done = 0
+    option gmin=$gtry
+    op
+    let lag = abs(v(cana) - v(canb))
+    if lag < 1e-4
+      set done = 1
+    else
+      echo "no DC operating point at gmin $gtry, the canary lags by $&lag V"
+    end
+  end
+end
+option gmin=1e-10
+if $done = 0
+  echo "error: no DC operating point at any of three gmin values"
+end
 let idd = -i(vdd)*1e3
 echo "idd_ma = $&idd"
 .endc

@@ -48,13 +48,44 @@ XM6 s n1 vss vss sg13_lv_nmos w=1u l=2u
 XM7 pb s n1 vss sg13_lv_nmos w=2u l=0.5u
 .ends
 
+* operating-point check of the bench, outside the cell
+* Two equal diode branches fed from a copy of vdd through 100 Mohm, one with 159 pF on its diode,
+* a time constant of about 0.5 ms. In a DC solution their currents are equal. When every
+* stepping method fails, ngspice takes the end of a short transient from zero instead, and there
+* the slow branch lags far behind (doc/design_review.rst, L6). A sweep whose operating point
+* lags is run again at another gmin.
+ecanary canary 0 vdd 0 1
+rcanarya canary cana 100meg
+dcanarya cana 0 dcanary
+rcanaryb canary canb 100meg
+ccanaryb canb 0 159p
+dcanaryb canb 0 dcanary
+.model dcanary d
+
 .control
 set num_threads=1
 
 * full-code delay at 10 MHz over temperature
 foreach celsius -40 0 27 85 125
   option temp=$celsius
-  ac lin 3 9.95meg 10.05meg
+  * the sweep, again at another gmin if its operating point is not a DC solution
+  set done = 0
+  foreach gtry 1e-10 3e-11 3e-10
+    if $done = 0
+      option gmin=$gtry
+      ac lin 3 9.95meg 10.05meg
+      let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
+      if skew < 1e-3
+        set done = 1
+      else
+        echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+      end
+    end
+  end
+  option gmin=1e-10
+  if $done = 0
+    echo "error: no DC operating point at any of three gmin values"
+  end
   let phase = cph(i(vout))
   let delay = -(phase[2] - phase[0])/(2*pi*0.1e6)*1e12
   let phase = cph(i(voutb))

@@ -13,7 +13,8 @@ The reviewer read the plan, the locked specification and a description of the pr
 ran no simulation.
 
 Rows L1 to L4 were found while the whole TTD cell was laid out and signed off on its extracted
-netlist (issue 9), and L5 in the ``.ci/run`` of issue 10. Rows M1 to M6 were found while the monitor was built as a schematic
+netlist (issue 9), L5 in the ``.ci/run`` of issue 10, and L6 in the project's CI run of the
+hand-in of issues 9 and 10. Rows M1 to M6 were found while the monitor was built as a schematic
 (issue 10). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
 was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
@@ -492,7 +493,36 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - The two failing decks, each run once with ngspice at each setting; the ``.ci/run`` of the
        final commit of issue 10
      - open: one failure in several hundred operating points can recur, and only whole runs of
-       the table show it
+       the table show it. Row L6 retries such an operating point at two more gmin values
+   * - L6
+     - When dynamic gmin, true gmin and source stepping all fail, ngspice takes the end of a short
+       transient from zero as the operating point and says only "Transient op finished
+       successfully". In the ``.ci/run`` of commit a1b9752 this happened at ff_cold on one
+       extraction: the ``settle`` bench's final operating point took its sources' waveforms at
+       time 0, 0.9·VDD, so ``settle_pm`` read 132.45 mV, and one AC sweep of the ``ac`` bench ran
+       about an operating point whose 1 kHz output hold had not charged (gain −1.77 dB, step
+       5.18 ps). Which operating points fail changes with Magic's node names, which differ
+       between extractions. On the extraction that failed, reordered six ways, the operating
+       points of the settle circuit at ff_cold fell back in 10 of 24 cases with ``out`` held on
+       ``vcm`` itself and in none of 40 with a 1 MΩ in the copy of ``vcm``; at the other four
+       corners none of 24 fell back, and on the schematic none of 40. Nodesets on single lines,
+       gmin 1e-12, ``itl1=500``, ``pivrel=0.1`` and ``reltol=1e-4`` did not stop the fallback.
+     - serious
+     - Every TTD bench with an operating point on the cell (``ac``, ``vdd``, ``level``, ``temp``,
+       ``op``, ``settle``) carries two equal diode branches outside the cell, fed from a copy of
+       VDD through 100 MΩ, one with 159 pF on its diode (about 0.5 ms). In a DC solution the two
+       agree; after a transient fallback the slow one lags. A sweep or operating point whose
+       branches differ by more than 1e-3 of the current (0.1 mV in ``op`` and ``settle``) is run
+       again at gmin 3e-11 and then 3e-10, and after three it prints ``error:``, which voids the
+       run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ in the copy of ``vcm``, with 1 fF in
+       ``settle`` so that ``out`` follows ``vcm`` within 1 ns, and ``settle``'s sources hold their
+       final values for the final operating point.
+     - The failing extraction, run once with ngspice on the new ``settle`` bench: ``settle_pm``
+       0.031 mV where it read 132.45 mV; with ``out`` held on ``vcm`` itself the check reported
+       the fallback at gmin 1e-10 and 3e-11. ``tests/canary.test``. The ``.ci/run`` of the final
+       commit of this stop.
+     - partly closed: a fallback can no longer pass as an operating point, but three fallbacks
+       in a row still void a run
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

@@ -12,6 +12,7 @@ set suites [list \
     dvbe_theory [list tclsh tests/dvbe_theory.test] \
     readout  [list tclsh tests/readout.test] \
     startup_check [list tclsh tests/startup_check.test] \
+    canary   [list tclsh tests/canary.test] \
     guardring [list magic -dnull -noconsole -rcfile $magicrc << {source tests/guardring.test}] \
     guard_ring [list tclsh tests/guard_ring.test] \
     ccpair   [list magic -dnull -noconsole -rcfile $magicrc << {source tests/ccpair.test}] \

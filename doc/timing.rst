@@ -39,3 +39,9 @@ and KLU, 1.6 times faster, failed the operating point in seven of 40 samples.
 The monitor's ``ring`` and ``op`` benches stop at the 31st rising edge, and its start-up window
 opens 3 µs after the ramp except at ss_cold, which brought its table from about 8 CPU-minutes a
 corner to about 3 at ff_hot.
+
+A ``.ci/run`` of commit 88acfbf, which added the operating-point check of review row L6, took
+31 min 8 s on all eight cores of the same machine (2026-12-20, clean clone, empty ``HOME``),
+with the TTD table in 977 s, its faults in 409 s and the monitor in about 6 min. It was not
+repeated on two cores, so the two-core time of the check is not measured. None of its
+operating points fell back to a transient, so no sweep ran twice.

@@ -274,6 +274,18 @@ transient fallback. All 40 mismatch samples converged, with ``rin_spread`` from 
 267.5 Ω (margin 2.5 Ω at sample 17), and the faults ``open_thermometer_cap``,
 ``startup_removed`` and ``guard_ring_deleted`` were caught.
 
+In the project's CI run of commit a1b9752 the ``settle`` bench read 132.45 mV for ``settle_pm``
+and the ``ac`` bench a gain of −1.77 dB at one code, both at ff_cold: their operating points had
+come from ngspice's transient fallback (review row L6). The benches of the whole cell that solve
+its operating point at a running supply (all but ``startup``, which starts from 0 V) now check
+it on two diode branches outside the cell and solve it again at another gmin when it is not a DC
+solution. The benches of the blocks alone do not. In the ``.ci/run`` of commit 88acfbf (2026-12-20,
+signoff 1.6c, eight cores) no operating point fell back and every row but ``veriloga_delay``
+passed. Its worst figures equal those of the table to within 1 %, ``startup_time`` included, so
+the two figures that the fallback had set in the run of 1f9ff58 are back at the table's:
+``vdd_sensitivity`` is 1.61 % at ss_hot (margin 3.39 %), and ``settle_pm`` is 0.120 mV at ff_hot
+(margin 0.88 mV) and 0.031 mV at ff_cold.
+
 The rows that moved most after extraction are the input capacitance and everything built on
 it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the
 wiring of ``in``, which the schematic leaves out, so C_0 rises by about a quarter and the

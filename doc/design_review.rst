@@ -497,15 +497,16 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
    * - L6
      - When dynamic gmin, true gmin and source stepping all fail, ngspice takes the end of a short
        transient from zero as the operating point and says only "Transient op finished
-       successfully". In the ``.ci/run`` of commit a1b9752 this happened at ff_cold on one
+       successfully". In the project's CI run of commit a1b9752 this happened at ff_cold on one
        extraction: the ``settle`` bench's final operating point took its sources' waveforms at
        time 0, 0.9·VDD, so ``settle_pm`` read 132.45 mV, and one AC sweep of the ``ac`` bench ran
        about an operating point whose 1 kHz output hold had not charged (gain −1.77 dB, step
        5.18 ps). Which operating points fail changes with Magic's node names, which differ
-       between extractions. On the extraction that failed, reordered six ways, the operating
-       points of the settle circuit at ff_cold fell back in 10 of 24 cases with ``out`` held on
-       ``vcm`` itself and in none of 40 with a 1 MΩ in the copy of ``vcm``; at the other four
-       corners none of 24 fell back, and on the schematic none of 40. Nodesets on single lines,
+       between extractions. On an extraction here that failed the same way, reordered six ways,
+       the operating points of the settle circuit at ff_cold fell back in 10 of 24 cases with
+       ``out`` held on ``vcm`` itself and in none of 40 with a 1 MΩ in the copy of ``vcm``. With ``out`` on
+       ``vcm`` itself none of 24 fell back at tt, ff_hot and ss_cold, none of the 3 run at
+       ss_hot, and none of 40 on the schematic at ff_cold. Nodesets on single lines,
        gmin 1e-12, ``itl1=500``, ``pivrel=0.1`` and ``reltol=1e-4`` did not stop the fallback.
      - serious
      - Every TTD bench with an operating point on the cell (``ac``, ``vdd``, ``level``, ``temp``,
@@ -517,7 +518,7 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ in the copy of ``vcm``, with 1 fF in
        ``settle`` so that ``out`` follows ``vcm`` within 1 ns, and ``settle``'s sources hold their
        final values for the final operating point.
-     - The failing extraction, run once with ngspice on the new ``settle`` bench: ``settle_pm``
+     - That extraction, run once with ngspice on the new ``settle`` bench: ``settle_pm``
        0.031 mV where it read 132.45 mV; with ``out`` held on ``vcm`` itself the check reported
        the fallback at gmin 1e-10 and 3e-11. ``tests/canary.test``. The ``.ci/run`` of the final
        commit of this stop.

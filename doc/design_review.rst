@@ -522,8 +522,16 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        0.031 mV where it read 132.45 mV; with ``out`` held on ``vcm`` itself the check reported
        the fallback at gmin 1e-10 and 3e-11. ``tests/canary.test``. The ``.ci/run`` of the final
        commit of this stop.
-     - partly closed: a fallback can no longer pass as an operating point, but three fallbacks
-       in a row still void a run
+     - partly closed: a fallback can no longer pass as an operating point. A fallback whose
+       transient itself fails ("Transient op failed, timestep too small") prints an ngspice
+       error, and signoff voids the run even though the next gmin converges: in the ``.ci/run``
+       of commit a42bef7 this happened to the ``ac`` bench at ss_hot (code 4) and in mismatch
+       sample 30 (code 1), while the ``.ci/run`` of 88acfbf, on another extraction, had none.
+       Nodesets on 16 named nets of the bias and mirrors, seeded from a power-up transient, let
+       both failing benches converge, but every operating point still went through gmin
+       stepping (also with 25 and 35 nets), and the unseeded bench converged all 132 operating
+       points on 12 reorderings of that extraction at ss_hot, so no gain could be shown and they were not
+       adopted. A 10 ps fallback transient failed the same way as the default one
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

@@ -515,9 +515,8 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        agree; after a transient fallback the slow one lags. A sweep or operating point whose
        branches differ by more than 1e-3 of the current (0.1 mV in ``op`` and ``settle``) is run
        again at gmin 3e-11 and then 3e-10, and after three it prints ``error:``, which voids the
-       run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ in the copy of ``vcm``, with 1 fF in
-       ``settle`` so that ``out`` follows ``vcm`` within 1 ns, and ``settle``'s sources hold their
-       final values for the final operating point.
+       run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ in the copy of ``vcm``, which
+       carries no current at DC.
      - That extraction, run once with ngspice on the new ``settle`` bench: ``settle_pm``
        0.031 mV where it read 132.45 mV; with ``out`` held on ``vcm`` itself the check reported
        the fallback at gmin 1e-10 and 3e-11. ``tests/canary.test``. The ``.ci/run`` of the final

@@ -42,11 +42,11 @@ proc retry_block {bench} {
 }
 
 # Run the branches and a retry block with ngspice; return its output
-proc run_block {name block {before ""} {extra ""} {supply "1.2"}} {
+proc run_block {name block {before ""} {extra ""}} {
     set deck [file join $::work $name.sp]
     set channel [open $deck w]
     puts $channel "* $name (written by tests/canary.test)"
-    puts $channel "vdd vdd 0 dc $supply ac 0"
+    puts $channel "vdd vdd 0 dc 1.2 ac 0"
     puts $channel [canary_block $::bench]
     puts $channel $extra
     puts $channel ".control\n$before\n$block\n.endc\n.end"

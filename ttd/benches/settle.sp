@@ -6,11 +6,8 @@ vss vss 0 0
 * supply at vdd, or stepped up from 0.9 vdd in 10 ns when supply is 1
 * A start from 0 V takes 1.1 us to 6.2 us to bring out and pm within their bands, longer than
 * the window, and the startup bench covers it. The supply step starts from a running bias.
-* With phase 0 every waveform holds its final value, so that the operating point at the final
-* input and supply is the same whichever method ngspice finds it by. ngspice's last resort, a
-* transient from zero, takes the waveforms and not the dc values.
-.param supply=0 bits=0 phase=0
-vdd vdd 0 dc {vdd} pwl(0 {(1 - 0.1*supply*phase)*vdd} 10n {vdd})
+.param supply=0 bits=0
+vdd vdd 0 dc {vdd} pwl(0 {(1 - 0.1*supply)*vdd} 10n {vdd})
 
 * code 0, or code 10 when bits is 1
 vb0 b0 0 {bits*vdd}
@@ -25,16 +22,14 @@ vb8 b8 0 {bits*vdd}
 vb9 b9 0 {bits*vdd}
 
 * input current stepped by 20 uA in 1 ns, or none under the supply step
-iin 0 in dc {(1 - supply)*20u} pwl(0 {(1 - supply)*20u*(1 - phase)} 1n {(1 - supply)*20u})
+iin 0 in dc {(1 - supply)*20u} pwl(0 0 1n {(1 - supply)*20u})
 
-* out held at vcm through a 1 ns low-pass
-* Out follows vcm within the window, as it did on a plain copy of vcm. The 1 Mohm in the copy lets
-* the operating point at ff_cold converge: with out held on vcm itself, the operating point on the
-* extracted netlist fell back to a transient in 10 of 24 cases, and in none of 40 with the 1 Mohm
-* (doc/design_review.rst, L6).
+* out held at vcm through 20 ohm
+* The 1 Mohm in the copy of vcm lets the operating point at ff_cold converge (doc/design_review.rst,
+* L6): with out held on vcm itself, the operating point on the extracted netlist fell back to a
+* transient in 10 of 24 cases, and in none of 40 with the 1 Mohm. No current flows in it.
 efollow level 0 vcm 0 1
 rfilter level filtered 1meg
-cfilter filtered 0 1f
 ehold hold 0 filtered 0 1
 rhold hold sense 20
 vout sense out 0
@@ -60,14 +55,13 @@ foreach bits 0 1
   foreach supply 0 1
     alterparam supply = $supply
     alterparam bits = $bits
+    reset
 
-    * final values at the full input current and supply
-    * A reset drops the options set here, so gmin is set after it.
+    * final values at the full input current and supply, again at another gmin if the operating
+    * point is not a DC solution
     set done = 0
     foreach gtry 1e-10 3e-11 3e-10
       if $done = 0
-        alterparam phase = 0
-        reset
         option gmin=$gtry
         op
         let lag = abs(v(cana) - v(canb))
@@ -85,22 +79,22 @@ foreach bits 0 1
     let pm_final = v(xdut.pm)
     set out_final = "$&out_final"
     set pm_final = "$&pm_final"
+
+    * set the dc values to the start of the waveforms
+    * The transient's own operating point takes the dc values, not the waveforms at time 0.
     let start = (1 - 0.1*$supply)*v(vdd)
     set start = "$&start"
+    alter vdd dc = $start
+    alter iin dc = 0
 
-    * the waveforms of the step, with dc values at their start
-    * The transient's own operating point takes the dc values, not the waveforms at time 0.
+    * run 1 us in steps of 0.2 ns at most, again at another gmin if the operating point at its
+    * start is not a DC solution
     * Keep the trapezoidal method, because Gear damps a ringing of a few steps per period. A
     * 480 MHz ringing of 0.62 mV on pm reads 0.49 mV with Gear.
     set done = 0
     foreach gtry 1e-10 3e-11 3e-10
       if $done = 0
-        alterparam phase = 1
-        reset
         option gmin=$gtry
-        alter vdd dc = $start
-        alter iin dc = 0
-        * run 1 us in steps of 0.2 ns at most
         tran 0.1n 1u 0 0.2n
         let lag = abs(v(cana)[0] - v(canb)[0])
         if lag < 1e-4

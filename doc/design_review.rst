@@ -525,7 +525,9 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        transient itself fails ("Transient op failed, timestep too small") prints an ngspice
        error, and signoff voids the run even though the next gmin converges: in the ``.ci/run``
        of commit a42bef7 this happened to the ``ac`` bench at ss_hot (code 4) and in mismatch
-       sample 30 (code 1), while the ``.ci/run`` of 88acfbf, on another extraction, had none.
+       sample 30 (code 1), and in that of 4679b4e to ``ac`` in sample 19 and ``level`` at tt,
+       while the runs of 88acfbf and cb8ba33, each on another extraction, had none. Whether a
+       whole run passes is therefore a draw, two of four so far.
        Nodesets on 16 named nets of the bias and mirrors, seeded from a power-up transient, let
        both failing benches converge, but every operating point still went through gmin
        stepping (also with 25 and 35 nets), and the unseeded bench converged all 132 operating

@@ -533,6 +533,13 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        stepping (also with 25 and 35 nets), and the unseeded bench converged all 132 operating
        points on 12 reorderings of that extraction at ss_hot, so no gain could be shown and they were not
        adopted. A 10 ps fallback transient failed the same way as the default one
+   * - L7
+     - Issue 24: a next stage holding ``out`` through a few hundred ohms takes the gain below
+       its row at ff_hot, because M2's drain is not cascoded.
+     - minor
+     - The port tables limit the hold to 20 Ω.
+     - ``doc/ttd.rst``, Ports
+     - closed
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

@@ -31,7 +31,8 @@ Ports
    * - ``out``
      - output
      - Metal4, right edge
-     - copy of the input current, to be held at ``vcm`` by the next stage
+     - copy of the input current, into a next stage that holds it at ``vcm`` through at most
+       20 Ω
    * - ``vcm``
      - output
      - Metal4, right edge, 0.8 µm above ``out``
@@ -48,6 +49,10 @@ Ports
      - supply
      - Metal4 rail along the bottom edge
      - ground
+
+The figures under Sign-off are for ``out`` held through 20 Ω. M2's drain is not cascoded, so a
+next stage of higher input resistance lowers the gain and lengthens the delay, and can take the
+gain below the −1 dB of the gain row at ff_hot.
 
 The ``vdd`` pin covers the part of the rail above the source pair M7/M8, which draws most of
 the supply current. Feed the cell there. The sources of M7 and M8 and the reference M12 in

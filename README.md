@@ -143,7 +143,7 @@ explained in `doc/ttd_topology.rst`.
 | port | direction | function |
 |---|---|---|
 | `in` | input | signal current, no DC current |
-| `out` | output | copy of the input current, to be held at `vcm` by the next stage |
+| `out` | output | copy of the input current, into a next stage that holds it at `vcm` through at most 20 Ω |
 | `vcm` | output | output level for the next stage (a replica of the input level), a reference that must draw no current |
 | `b0` to `b9` | input | thermometer code, 0 V or VDD; code k sets `b0` to `b(k−1)` |
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V, ground |

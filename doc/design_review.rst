@@ -66,9 +66,10 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - An open capacitor strap leaves a plate with no DC path, and ``out`` shorted to ``vdd``
        meets an ideal source. The simulator stops, and the fault counts as not caught.
      - serious
-     - ``rshunt=1e12`` is set in ``signoff/ttd.toml``, and every testbench holds ``out`` through
-       20 Ω. The patches ``tests/faults/ttd_open_thermometer_cap.patch`` (the top-plate straps in
-       the tile of unit 6 erased) and ``tests/faults/ttd_output_shorted_to_vdd.patch`` (a Metal4
+     - ``rshunt`` is set in ``signoff/ttd.toml`` (1e12, and 1e10 since row L8), and every
+       testbench holds ``out`` through 20 Ω. The patches
+       ``tests/faults/ttd_open_thermometer_cap.patch`` (the top-plate straps in the tile of
+       unit 6 erased) and ``tests/faults/ttd_output_shorted_to_vdd.patch`` (a Metal4
        strap from ``out`` to the bias's ``vdd`` rail) act on the layout of the whole cell.
      - The faults check of the ``.ci/run`` of commit f7eaedb: ``open_thermometer_cap``
        fails ``step`` (0.029 ps to 0.034 ps for the step from code 6 to 7).
@@ -195,7 +196,8 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - Own rows at every corner, codes 0 and 10: after a supply ramp and an input-current step,
        VR and ``out`` must settle to their operating-point values, with a bound on the oscillation
        that remains.
-     - The chosen topology has no rail VR (``doc/ttd_topology.rst``), so the rows watch ``out``
+
+       The chosen topology has no rail VR (``doc/ttd_topology.rst``), so the rows watch ``out``
        and the PMOS bias line ``pm``. The ``settle`` bench applies a 20 µA input step and a
        supply step from 0.9·VDD to VDD in 10 ns, at codes 0 and 10, and the own rows
        ``settle_out``, ``settle_out_ripple``, ``settle_pm`` and ``settle_pm_ripple`` bound the
@@ -509,14 +511,14 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        ss_hot, and none of 40 on the schematic at ff_cold. Nodesets on single lines,
        gmin 1e-12, ``itl1=500``, ``pivrel=0.1`` and ``reltol=1e-4`` did not stop the fallback.
      - serious
-     - Every TTD bench with an operating point on the cell (``ac``, ``vdd``, ``level``, ``temp``,
-       ``op``, ``settle``) carries two equal diode branches outside the cell, fed from a copy of
-       VDD through 100 MΩ, one with 159 pF on its diode (about 0.5 ms). In a DC solution the two
-       agree; after a transient fallback the slow one lags. A sweep or operating point whose
-       branches differ by more than 1e-3 of the current (0.1 mV in ``op`` and ``settle``) is run
-       again at gmin 3e-11 and then 3e-10, and after three it prints ``error:``, which voids the
-       run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ in the copy of ``vcm``, which
-       carries no current at DC.
+     - Every TTD bench with an operating point on the cell or its bias (``ac``, ``vdd``, ``level``,
+       ``temp``, ``op``, ``settle``, and since row L8 ``startup`` and ``bias``) carries two equal
+       diode branches outside the cell, fed from a copy of VDD through 100 MΩ, one with 159 pF on
+       its diode (about 0.5 ms). In a DC solution the two agree; after a transient fallback the slow
+       one lags. A sweep or operating point whose branches differ by more than 1e-3 of the current
+       (0.1 mV in ``op`` and ``settle``) is run again at gmin 3e-11 and then 3e-10, and after three
+       it prints ``error:``, which voids the run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ
+       in the copy of ``vcm``, which carries no current at DC.
      - That extraction, run once with ngspice on the new ``settle`` bench: ``settle_pm``
        0.031 mV where it read 132.45 mV; with ``out`` held on ``vcm`` itself the check reported
        the fallback at gmin 1e-10 and 3e-11. ``tests/canary.test``. The ``.ci/run`` of the final
@@ -532,7 +534,8 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        both failing benches converge, but every operating point still went through gmin
        stepping (also with 25 and 35 nets), and the unseeded bench converged all 132 operating
        points on 12 reorderings of that extraction at ss_hot, so no gain could be shown and they were not
-       adopted. A 10 ps fallback transient failed the same way as the default one
+       adopted. A 10 ps fallback transient failed the same way as the default one. Row L8
+       treats the cause found since.
    * - L7
      - Issue 24: a next stage holding ``out`` through a few hundred ohms takes the gain below
        its row at ff_hot, because M2's drain is not cascoded.
@@ -540,6 +543,32 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
      - The port tables limit the hold to 20 Ω.
      - ``doc/ttd.rst``, Ports
      - closed
+   * - L8
+     - In the project's CI run of commit 87f2649 the operating point of mismatch sample 24 of the
+       ``ac`` bench failed every stepping method and the transient fallback (the step-sigma rows
+       report one of 40 runs without a value) and the spec check failed; in a ``.ci/run`` of that
+       commit the reference point of ``startup``, which had no check, fell back at ff_cold (start-up
+       error 169 %). The bottom plate of a bank capacitor whose switch is off has no DC path but the
+       switch's leakage: on one extraction the ``ac`` bench at ff_cold fell back in 10 of 41
+       mismatch runs, two of them with a failed fallback, and 10 GΩ from each of the ten plates to
+       ``vss`` alone let the failing point of sample 3 converge. Plain Newton fails on every
+       operating point of the extracted cell, because the sixteen dummy npn13G2 with all four
+       terminals on ``vss`` go to NaN in ngspice's VBIC model at 27 °C, and without them from zero
+       too; every point goes through gmin stepping.
+     - serious
+     - ``rshunt=1e10`` in ``signoff/ttd.toml`` instead of 1e12. On the nominal ``ac`` decks at
+       tt, ss_hot and ff_cold it moves R_in by −0.12 % to −0.26 % and the gain by less than
+       0.001 dB (``doc/ttd.rst``). ``startup`` and ``bias`` carry the check of row L6 on their
+       reference points. The dummies stay: they keep the array's edge alike for Q1 and the
+       eight outer devices.
+     - The ten runs that fell back, run again with ngspice: none fell back with 1e10, one did
+       with 1e11. ``signoff sim signoff/ttd.toml ac --corner ff_cold`` on two fresh
+       extractions, 82 runs: none fell back, 10 needed source stepping. ``tests/canary.test``
+       (4.1). The ``.ci/run`` of the final commit of this stop.
+     - open: at ff_cold dynamic and true gmin stepping still fail on about one in 30 operating
+       points of the mismatch runs, and source stepping then converges. 100 MΩ on the plates
+       alone let such a point converge by gmin stepping; a drawn leaker on each plate was not
+       tried.
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

@@ -281,15 +281,24 @@ transient fallback. All 40 mismatch samples converged, with ``rin_spread`` from 
 
 In the project's CI run of commit a1b9752 the ``settle`` bench read 132.45 mV for ``settle_pm``
 and the ``ac`` bench a gain of −1.77 dB at one code, both at ff_cold: their operating points had
-come from ngspice's transient fallback (review row L6). The benches of the whole cell that solve
-its operating point at a running supply (all but ``startup``, which starts from 0 V) now check
-it on two diode branches outside the cell and solve it again at another gmin when it is not a DC
-solution. The benches of the blocks alone do not. In the ``.ci/run`` of commit 88acfbf (2026-12-20,
-signoff 1.6c, eight cores) no operating point fell back and every row but ``veriloga_delay``
-passed. Its worst figures equal those of the table to within 1 %, ``startup_time`` included, so
-the two figures that the fallback had set in the run of 1f9ff58 are back at the table's:
+come from ngspice's transient fallback (review row L6). Every bench that solves an operating
+point of the whole cell or of its bias, the reference points of ``startup`` and ``bias``
+included, checks it on two diode branches outside the cell and solves it again at another gmin
+when it is not a DC solution. The benches of the pairs and the bank alone do not. In the
+``.ci/run`` of commit 88acfbf (2026-12-20, signoff 1.6c, eight cores) no operating point fell
+back and every row but ``veriloga_delay`` passed. Its worst figures equal those of the table to
+within 1 %, ``startup_time`` included, so the two figures that the fallback had set in the run
+of 1f9ff58 are back at the table's:
 ``vdd_sensitivity`` is 1.61 % at ss_hot (margin 3.39 %), and ``settle_pm`` is 0.120 mV at ff_hot
 (margin 0.88 mV) and 0.031 mV at ff_cold.
+
+Since review row L8 every node of a TTD run carries 10 GΩ to ground (``rshunt=1e10``) instead
+of 1000 GΩ, because the bottom plate of a bank capacitor whose switch is off has no DC path but
+the switch's leakage, and at ff_cold that made gmin and source stepping fail. On the nominal
+``ac`` decks of the extraction of a ``.ci/run`` of commit 87f2649 at tt, ss_hot and ff_cold, run
+again with ngspice at both values, it moves R_in by −0.12 % (ss_hot) to −0.26 % (ff_cold), the
+gain by less than 0.001 dB and the supply current of the operating point at tt by +0.3 %. The
+figures of the table above come from runs with 1000 GΩ.
 
 The rows that moved most after extraction are the input capacitance and everything built on
 it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the

@@ -170,15 +170,16 @@ test canary-3.3 {a retry block without the branches makes ngspice fail} -body {
 
 # Every bench that solves an operating point of the cell checks it
 test canary-4.1 {each analysis of the cell's benches sits in a retry block} -body {
+    # a transient with uic starts from its initial conditions and solves no operating point
     set found {}
-    foreach name {ac vdd level temp op settle} {
+    foreach name {ac vdd level temp op settle startup bias} {
         set text [read_text [file join $root ttd benches $name.sp]]
         canary_block $text
-        set analyses [regexp -all -line {^\s*(ac lin |tran |op$)} $text]
+        set analyses [regexp -all -line {^\s*(ac lin |tran (?!.* uic$)|op$)} $text]
         set retries [regexp -all -line {^\s*foreach gtry 1e-10 3e-11 3e-10$} $text]
         lappend found $name $analyses $retries
     }
     set found
-} -result {ac 4 4 vdd 1 1 level 1 1 temp 1 1 op 2 2 settle 2 2}
+} -result {ac 4 4 vdd 1 1 level 1 1 temp 1 1 op 2 2 settle 2 2 startup 1 1 bias 1 1}
 
 tcltest::cleanupTests

@@ -9,11 +9,41 @@ vss vss 0 0
 xcopy d pb vdd vdd sg13_lv_pmos w=24u l=4u ng=6
 vcopy d 0 0.6
 
+* operating-point check of the bench, outside the cell
+* Two equal diode branches fed from a copy of vdd through 100 Mohm, one with 159 pF on its diode,
+* a time constant of about 0.5 ms. In a DC solution they sit at one voltage. When every stepping
+* method fails, ngspice takes the end of a short transient from zero instead, and there the slow
+* branch lags far behind (doc/design_review.rst, L6). A reference that lags is solved again at
+* another gmin.
+ecanary canary 0 vdd 0 1
+rcanarya canary cana 100meg
+dcanarya cana 0 dcanary
+rcanaryb canary canb 100meg
+ccanaryb canb 0 159p
+dcanaryb canb 0 dcanary
+.model dcanary d
+
 .control
 set num_threads=1
 
-* operating point
-op
+* operating point, again at another gmin if it is not a DC solution
+set done = 0
+foreach gtry 1e-10 3e-11 3e-10
+  if $done = 0
+    option gmin=$gtry
+    op
+    let lag = abs(v(cana) - v(canb))
+    if lag < 1e-4
+      set done = 1
+    else
+      echo "no DC operating point at gmin $gtry, the canary lags by $&lag V"
+    end
+  end
+end
+option gmin=1e-10
+if $done = 0
+  echo "error: no DC operating point at any of three gmin values"
+end
 let final = i(vcopy)*1e6
 echo "iref_ua = $&final"
 set final = "$&final"

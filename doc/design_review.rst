@@ -548,27 +548,33 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        ``ac`` bench failed every stepping method and the transient fallback (the step-sigma rows
        report one of 40 runs without a value) and the spec check failed; in a ``.ci/run`` of that
        commit the reference point of ``startup``, which had no check, fell back at ff_cold (start-up
-       error 169 %). The bottom plate of a bank capacitor whose switch is off has no DC path but the
-       switch's leakage: on one extraction the ``ac`` bench at ff_cold fell back in 10 of 41
-       mismatch runs, two of them with a failed fallback, and 10 GΩ from each of the ten plates to
-       ``vss`` alone let the failing point of sample 3 converge. Plain Newton fails on every
-       operating point of the extracted cell, because the sixteen dummy npn13G2 with all four
-       terminals on ``vss`` go to NaN in ngspice's VBIC model at 27 °C, and without them from zero
-       too; every point goes through gmin stepping.
+       error 169 %). Plain Newton fails on every operating point of the extracted cell, because the
+       sixteen dummy npn13G2 with all four terminals on ``vss`` go to NaN in ngspice's VBIC model at
+       27 °C, and without them from zero too; every point goes through gmin stepping. On one
+       extraction 25 of the 590 operating points of the ``ac`` bench's mismatch runs at ff_cold
+       failed every stepping method, two of them the fallback too. In the failing points examined,
+       dynamic gmin stepping stalls near 2.5e-7 S and source stepping at 22 % or 73 % of
+       the supply. The bottom plate of a bank capacitor whose switch is off has no DC path
+       but the switch's leakage, and 10 GΩ from each of the ten plates to ``vss`` let the failing
+       point of sample 3 converge.
      - serious
-     - ``rshunt=1e10`` in ``signoff/ttd.toml`` instead of 1e12. On the nominal ``ac`` decks at
-       tt, ss_hot and ff_cold it moves R_in by −0.12 % to −0.26 % and the gain by less than
-       0.001 dB (``doc/ttd.rst``). ``startup`` and ``bias`` carry the check of row L6 on their
-       reference points. The dummies stay: they keep the array's edge alike for Q1 and the
-       eight outer devices.
-     - The ten runs that fell back, run again with ngspice: none fell back with 1e10, one did
-       with 1e11. ``signoff sim signoff/ttd.toml ac --corner ff_cold`` on two fresh
-       extractions, 82 runs: none fell back, 10 needed source stepping. ``tests/canary.test``
-       (4.1). The ``.ci/run`` of the final commit of this stop.
-     - open: at ff_cold dynamic and true gmin stepping still fail on about one in 30 operating
-       points of the mismatch runs, and source stepping then converges. 100 MΩ on the plates
-       alone let such a point converge by gmin stepping; a drawn leaker on each plate was not
-       tried.
+     - ``rshunt=1e10`` and ``gminfactor=3`` in ``signoff/ttd.toml``: 10 GΩ from every node to ground
+       instead of 1000 GΩ, and dynamic gmin stepping that lowers its gmin by at most 3 a step
+       instead of 10. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001 dB;
+       the factor changes no printed figure (``doc/ttd.rst``). ``startup`` and ``bias`` carry the
+       check of row L6 on their reference points. The dummies stay: they keep the array's edge alike
+       for Q1 and the eight outer devices.
+     - The ten runs that fell back, run again with ngspice: none fell back with both settings, none
+       with the shunt alone and none with the factor alone. On fresh extractions, with ``signoff sim
+       signoff/ttd.toml ac --corner ff_cold`` (41 runs each): the shunt alone (commit c4659df), two
+       extractions, no fallback and ten runs through source stepping, but in the ``.ci/run`` of
+       c4659df sample 22 at tt failed every method at code 8, and with the factor added it
+       converges; the factor alone, two extractions, three runs fell back, two with a failed
+       fallback; both, two extractions, no fallback and 16 runs through source stepping.
+       ``tests/canary.test`` (4.1). The ``.ci/run`` of the final commit of this stop.
+     - open: at ff_cold dynamic gmin stepping still fails on some operating points of the mismatch
+       runs, and true gmin or source stepping then converges; a failure of every method is rarer,
+       not ruled out, and only whole runs of the table show it.
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

@@ -293,12 +293,15 @@ of 1f9ff58 are back at the table's:
 (margin 0.88 mV) and 0.031 mV at ff_cold.
 
 Since review row L8 every node of a TTD run carries 10 GΩ to ground (``rshunt=1e10``) instead
-of 1000 GΩ, because the bottom plate of a bank capacitor whose switch is off has no DC path but
-the switch's leakage, and at ff_cold that made gmin and source stepping fail. On the nominal
-``ac`` decks of the extraction of a ``.ci/run`` of commit 87f2649 at tt, ss_hot and ff_cold, run
-again with ngspice at both values, it moves R_in by −0.12 % (ss_hot) to −0.26 % (ff_cold), the
-gain by less than 0.001 dB and the supply current of the operating point at tt by +0.3 %. The
-figures of the table above come from runs with 1000 GΩ.
+of 1000 GΩ, and ngspice's dynamic gmin stepping lowers its gmin by a factor of at most 3 a step
+(``gminfactor=3``) instead of 10, both in ``signoff/ttd.toml``. Every operating point of the
+extracted cell goes through that stepping, because plain Newton fails from zero, and with the
+old settings 25 of the 590 operating points of the ``ac`` bench's mismatch runs at ff_cold, on
+one extraction, failed every stepping method. On the nominal ``ac`` decks of that extraction at
+tt, ss_hot and ff_cold, run again with ngspice, the shunt moves R_in by −0.12 % (ss_hot) to
+−0.26 % (ff_cold), the gain by less than 0.001 dB and the supply current of the operating point
+at tt by +0.3 %; the factor changes no printed figure at tt. The figures of the table above come
+from runs with the old settings.
 
 The rows that moved most after extraction are the input capacitance and everything built on
 it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the

@@ -553,25 +553,30 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        27 °C, and without them from zero too; every point goes through gmin stepping. On one
        extraction 25 of the 590 operating points of the ``ac`` bench's mismatch runs at ff_cold
        failed every stepping method, two of them the fallback too. In the failing points examined,
-       dynamic gmin stepping stalls near 2.5e-7 S and source stepping at 22 % or 73 % of
-       the supply. The bottom plate of a bank capacitor whose switch is off has no DC path
-       but the switch's leakage, and 10 GΩ from each of the ten plates to ``vss`` let the failing
-       point of sample 3 converge.
+       dynamic gmin stepping stalls near 2.5e-7 S and source stepping at 22 % or 73 % of the supply.
+       The bottom plate of a bank capacitor whose switch is off has no DC path but the switch's
+       leakage, and 10 GΩ from each of the ten plates to ``vss`` let the failing point of sample 3
+       converge.
      - serious
      - ``rshunt=1e10`` and ``gminfactor=3`` in ``signoff/ttd.toml``: 10 GΩ from every node to ground
        instead of 1000 GΩ, and dynamic gmin stepping that lowers its gmin by at most 3 a step
-       instead of 10. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001 dB;
-       the factor changes no printed figure (``doc/ttd.rst``). ``startup`` and ``bias`` carry the
-       check of row L6 on their reference points. The dummies stay: they keep the array's edge alike
-       for Q1 and the eight outer devices.
+       instead of 10; and every bench of the whole cell starts the operating-point search with the
+       bias's start-up node ``s`` at 10 mV (``.nodeset``), where it sits at every corner while the
+       core runs. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001 dB; the
+       factor and the nodeset change no printed figure (``doc/ttd.rst``). ``startup`` and ``bias``
+       carry the check of row L6 on their reference points. The dummies stay: they keep the array's
+       edge alike for Q1 and the eight outer devices.
      - The ten runs that fell back, run again with ngspice: none fell back with both settings, none
        with the shunt alone and none with the factor alone. On fresh extractions, with ``signoff sim
        signoff/ttd.toml ac --corner ff_cold`` (41 runs each): the shunt alone (commit c4659df), two
        extractions, no fallback and ten runs through source stepping, but in the ``.ci/run`` of
        c4659df sample 22 at tt failed every method at code 8, and with the factor added it
        converges; the factor alone, two extractions, three runs fell back, two with a failed
-       fallback; both, two extractions, no fallback and 16 runs through source stepping.
-       ``tests/canary.test`` (4.1). The ``.ci/run`` of the final commit of this stop.
+       fallback; both, two extractions, no fallback and 16 runs through source stepping, but in a
+       second ``.ci/run`` of the final commit but one (18c89f0) sample 14 at tt failed every method
+       at code 4. With the nodeset added, that run and the ten runs at ff_cold had no stepping
+       failure at all. ``tests/canary.test`` (4.1). The ``.ci/run`` of the final commit of this
+       stop.
      - open: at ff_cold dynamic gmin stepping still fails on some operating points of the mismatch
        runs, and true gmin or source stepping then converges; a failure of every method is rarer,
        not ruled out, and only whole runs of the table show it.

@@ -39,6 +39,11 @@ ccanaryb canb 0 159p
 dcanaryb canb 0 dcanary
 .model dcanary d
 
+* Start the operating-point search with the bias's start-up node s at 10 mV, where it sits
+* at every corner while the core runs (5 mV to 18 mV). Without it, gmin and source stepping
+* stalled on some operating points at ff_cold (doc/design_review.rst, L8).
+.nodeset v(xdut.xbias_s)=0.01
+
 .control
 set num_threads=1
 

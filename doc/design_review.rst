@@ -562,10 +562,13 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        instead of 1000 GΩ, and dynamic gmin stepping that lowers its gmin by at most 3 a step
        instead of 10; and every bench of the whole cell starts the operating-point search with the
        bias's start-up node ``s`` at 10 mV (``.nodeset``), where it sits at every corner while the
-       core runs. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001 dB; the
-       factor and the nodeset change no printed figure (``doc/ttd.rst``). ``startup`` and ``bias``
-       carry the check of row L6 on their reference points. The dummies stay: they keep the array's
-       edge alike for Q1 and the eight outer devices.
+       core runs. ngspice's transient fallback ramps the supply from zero in 1 µs (``optran 1 1 1
+       100n 10u 1u``): from the state where source stepping stopped it failed with "timestep too
+       small", and from zero it ends, so that the check of row L6 finds the unsettled point and
+       solves it again. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001
+       dB; the factor and the nodeset change no printed figure (``doc/ttd.rst``). ``startup`` and
+       ``bias`` carry the check of row L6 on their reference points. The dummies stay: they keep the
+       array's edge alike for Q1 and the eight outer devices.
      - The ten runs that fell back, run again with ngspice: none fell back with both settings, none
        with the shunt alone and none with the factor alone. On fresh extractions, with ``signoff sim
        signoff/ttd.toml ac --corner ff_cold`` (41 runs each): the shunt alone (commit c4659df), two
@@ -575,8 +578,10 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        fallback; both, two extractions, no fallback and 16 runs through source stepping, but in a
        second ``.ci/run`` of the final commit but one (18c89f0) sample 14 at tt failed every method
        at code 4. With the nodeset added, that run and the ten runs at ff_cold had no stepping
-       failure at all. ``tests/canary.test`` (4.1). The ``.ci/run`` of the final commit of this
-       stop.
+       failure at all. With the nodeset, the same stress at tt on a fresh extraction had one failed
+       fallback (sample 12, code 3); with the ramp that point's fallback ended, the check caught it
+       and the run completed, and the point of sample 14 ended the same way. ``tests/canary.test``
+       (4.1). The ``.ci/run`` of the final commit of this stop.
      - open: at ff_cold dynamic gmin stepping still fails on some operating points of the mismatch
        runs, and true gmin or source stepping then converges; a failure of every method is rarer,
        not ruled out, and only whole runs of the table show it.

@@ -302,8 +302,9 @@ tt, ss_hot and ff_cold, run again with ngspice, the shunt moves R_in by −0.12 
 −0.26 % (ff_cold), the gain by less than 0.001 dB and the supply current of the operating point
 at tt by +0.3 %; the factor changes no printed figure at tt. Every bench of the whole cell also
 starts the operating-point search with the bias's start-up node ``s`` at 10 mV (``.nodeset``),
-where it sits at every corner while the core runs (5 mV to 18 mV). The figures of the table
-above come from runs with the old settings.
+where it sits at every corner while the core runs (5 mV to 18 mV), and ngspice's transient
+fallback ramps the supply from zero in 1 µs, so that it ends and the check above catches it. The
+figures of the table above come from runs with the old settings.
 
 The rows that moved most after extraction are the input capacitance and everything built on
 it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the

@@ -14,7 +14,8 @@ ran no simulation.
 
 Rows L1 to L4 were found while the whole TTD cell was laid out and signed off on its extracted
 netlist (issue 9), L5 in the ``.ci/run`` of issue 10, and L6 in the project's CI run of the
-hand-in of issues 9 and 10. Rows M1 to M6 were found while the monitor was built as a schematic
+hand-in of issues 9 and 10. Row L7 is issue 24, and L8 and L9 were found in the project's CI
+runs of its hand-in. Rows M1 to M6 were found while the monitor was built as a schematic
 (issue 10). Rows C1 to C8 come from issue 8, a random draw of caparray parameter sets through DRC and LVS and
 a mutation run of the option and sizing checks, and from the limit cases and cells it added. C7
 was found by a second draw of 12 caparray sets (seed 20261220) through the same checks, and C8 by
@@ -516,14 +517,16 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        diode branches outside the cell, fed from a copy of VDD through 100 MΩ, one with 159 pF on
        its diode (about 0.5 ms). In a DC solution the two agree; after a transient fallback the slow
        one lags. A sweep or operating point whose branches differ by more than 1e-3 of the current
-       (0.1 mV in ``op`` and ``settle``) is run again at gmin 3e-11 and then 3e-10, and after three
-       it prints ``error:``, which voids the run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ
+       (0.1 mV in ``op`` and ``settle``), or, since row L9, whose supply read from the branches is
+       more than 1 % off the source's value, is run again at gmin 3e-11 and then 3e-10, and after
+       three it prints ``error:``, which voids the run. ``settle`` and ``op`` hold ``out`` through a 1 MΩ
        in the copy of ``vcm``, which carries no current at DC.
      - That extraction, run once with ngspice on the new ``settle`` bench: ``settle_pm``
        0.031 mV where it read 132.45 mV; with ``out`` held on ``vcm`` itself the check reported
        the fallback at gmin 1e-10 and 3e-11. ``tests/canary.test``. The ``.ci/run`` of the final
        commit of this stop.
-     - partly closed: a fallback can no longer pass as an operating point. A fallback whose
+     - partly closed: a fallback can no longer pass as an operating point, nor, since row L9, a
+       point solved after it with the sources still scaled down. A fallback whose
        transient itself fails ("Transient op failed, timestep too small") prints an ngspice
        error, and signoff voids the run even though the next gmin converges: in the ``.ci/run``
        of commit a42bef7 this happened to the ``ac`` bench at ss_hot (code 4) and in mismatch
@@ -562,10 +565,10 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        instead of 1000 GΩ, and dynamic gmin stepping that lowers its gmin by at most 3 a step
        instead of 10; and every bench of the whole cell starts the operating-point search with the
        bias's start-up node ``s`` at 10 mV (``.nodeset``), where it sits at every corner while the
-       core runs. ngspice's transient fallback ramps the supply from zero in 1 µs (``optran 1 1 1
-       100n 10u 1u``): from the state where source stepping stopped it failed with "timestep too
-       small", and from zero it ends, so that the check of row L6 finds the unsettled point and
-       solves it again. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001
+       core runs. ngspice's transient fallback ramps the supply from zero over its whole 10 µs
+       (``optran 1 1 1 100n 10u 10u``; a ramp of 1 µs left the supply at zero, row L9): from the
+       state where source stepping stopped it failed with "timestep too small", and from zero it
+       ends, so that the check of row L6 finds the unsettled point and solves it again. The shunt moves R_in by −0.12 % to −0.26 % and the gain by less than 0.001
        dB; the factor and the nodeset change no printed figure (``doc/ttd.rst``). ``startup`` and
        ``bias`` carry the check of row L6 on their reference points. The dummies stay: they keep the
        array's edge alike for Q1 and the eight outer devices.
@@ -579,12 +582,41 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        second ``.ci/run`` of the final commit but one (18c89f0) sample 14 at tt failed every method
        at code 4. With the nodeset added, that run and the ten runs at ff_cold had no stepping
        failure at all. With the nodeset, the same stress at tt on a fresh extraction had one failed
-       fallback (sample 12, code 3); with the ramp that point's fallback ended, the check caught it
-       and the run completed, and the point of sample 14 ended the same way. ``tests/canary.test``
+       fallback (sample 12, code 3). With a ramp of 1 µs that fallback ended and the run completed,
+       but every point after it was solved with no supply (row L9); with the ramp of row L9 the
+       run gives the figures of the run before the ramp. ``tests/canary.test``
        (4.1). The ``.ci/run`` of the final commit of this stop.
      - open: at ff_cold dynamic gmin stepping still fails on some operating points of the mismatch
        runs, and true gmin or source stepping then converges; a failure of every method is rarer,
        not ruled out, and only whole runs of the table show it.
+   * - L9
+     - In the project's CI run of commit 95fa5e2 the ``level`` bench at tt printed −15.30 dB at
+       17 of its 22 points, against at least −1 dB. At code 5, with ``out`` 50 mV below ``vcm``,
+       every stepping method failed; the fallback of row L8 (``optran 1 1 1 100n 10u 1u``) ended,
+       the check of row L6 found the point unsettled, and the retry at gmin 3e-11 passed it.
+       ngspice scales every source by (1 − cos(π t / t_ramp))/2 for the whole fallback, not only
+       up to the ramp time, so a ramp of 1 µs in 10 µs ends at a factor of zero, and the analyses
+       that follow keep that factor until source stepping sets it back to one. The retry and every
+       later point were solved with no supply, where the two diode branches agree at zero. Row L8's
+       study had the same on sample 12 at tt (gain −15.29 dB, step 0.0003 ps) and on the ten
+       ff_cold runs it ran with the 1 µs ramp (gain −15.1 dB after the fallback in each), and
+       recorded those runs as completed.
+     - serious
+     - The fallback ramps its sources over its whole 10 µs (``optran 1 1 1 100n 10u 10u`` in
+       ``signoff/ttd.toml``), so it ends at a factor of one. The check of row L6 also reads the
+       supply at which each point was solved, from the copy of VDD in an operating point or at the
+       start of a transient, and in an AC sweep from the fast branch's current through 100 MΩ plus
+       its diode voltage; a point more than 1 % off the source's value is solved again. The 10 GΩ
+       shunt of row L8 on the fast branch makes the AC reading up to 0.49 % low (schematic, all
+       corners and benches).
+     - The failing extraction came back in one of eight runs of ``signoff sim signoff/ttd.toml
+       level --corner tt``, each with its own extraction. With the ramp of 10 µs its 22 values are
+       within 5e-6 dB of another extraction's; with 1 µs and the new check every point after the
+       fallback is reported and the run ends in ``error:``. Sample 12 with 10 µs: the figures of
+       the run before the ramp (R_in 248.084 Ω, tuning range 112.868 ps). ``tests/canary.test``
+       (5.1 to 5.7, 3.4, 3.5, 4.1). The ``.ci/run`` of the final commit of this stop.
+     - closed: a fallback now ends at full supply, and a point solved at a scaled supply is
+       reported; how often every method fails stays open in row L8.
    * - M1
      - The kit's npn13G2 mismatch model varies each instance's area by 10 % (one sigma), and Q1
        is one device, so the ΔVBE error spreads by about 5 % between dies. In 100 samples at tt

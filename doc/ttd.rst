@@ -284,7 +284,8 @@ and the ``ac`` bench a gain of −1.77 dB at one code, both at ff_cold: their op
 come from ngspice's transient fallback (review row L6). Every bench that solves an operating
 point of the whole cell or of its bias, the reference points of ``startup`` and ``bias``
 included, checks it on two diode branches outside the cell and solves it again at another gmin
-when it is not a DC solution. The benches of the pairs and the bank alone do not. In the
+when it is not a DC solution, or, since review row L9, when the supply it was solved at is more
+than 1 % off the source's value. The benches of the pairs and the bank alone do not. In the
 ``.ci/run`` of commit 88acfbf (2026-12-20, signoff 1.6c, eight cores) no operating point fell
 back and every row but ``veriloga_delay`` passed. Its worst figures equal those of the table to
 within 1 %, ``startup_time`` included, so the two figures that the fallback had set in the run
@@ -303,8 +304,11 @@ tt, ss_hot and ff_cold, run again with ngspice, the shunt moves R_in by −0.12 
 at tt by +0.3 %; the factor changes no printed figure at tt. Every bench of the whole cell also
 starts the operating-point search with the bias's start-up node ``s`` at 10 mV (``.nodeset``),
 where it sits at every corner while the core runs (5 mV to 18 mV), and ngspice's transient
-fallback ramps the supply from zero in 1 µs, so that it ends and the check above catches it. The
-figures of the table above come from runs with the old settings.
+fallback ramps the supply from zero over its whole 10 µs, so that it ends at full supply and the
+check above catches it. With a ramp of 1 µs in 10 µs, which ngspice repeats as a raised cosine
+until the fallback's end, the fallback ended at zero supply and the points after it were solved
+unpowered (review row L9: −15.3 dB in the ``level`` bench in the project's CI run of 95fa5e2).
+The figures of the table above come from runs with the old settings.
 
 The rows that moved most after extraction are the input capacitance and everything built on
 it. The extracted input holds the drain junctions of M1, M5 and the bank's switches and the

@@ -1,8 +1,9 @@
 # Operating-point check of the TTD benches (doc/design_review.rst, L6)
 #
 # The benches carry two equal diode branches outside the cell, one of them slow, and run an
-# analysis again at another gmin when the two disagree. These cases run the blocks as they stand
-# in the benches, on the diode branches alone, with ngspice's own diode.
+# analysis again at another gmin when the two disagree, or when the supply read from them is more
+# than 1 % off the source's value (L9). These cases run the blocks as they stand in the benches,
+# on the diode branches alone, with ngspice's own diode.
 
 package require tcltest 2.5
 tcltest::configure -verbose {body error pass skip} {*}$argv
@@ -41,13 +42,18 @@ proc retry_block {bench} {
     join $block \n
 }
 
-# Run the branches and a retry block with ngspice; return its output
-proc run_block {name block {before ""} {extra ""}} {
+# Run the branches and a retry block with ngspice; return its output. A gain other than 1 feeds
+# the branches from that share of the supply, as a supply left scaled down would.
+proc run_block {name block {before ""} {extra ""} {gain 1}} {
     set deck [file join $::work $name.sp]
     set channel [open $deck w]
     puts $channel "* $name (written by tests/canary.test)"
     puts $channel "vdd vdd 0 dc 1.2 ac 0"
-    puts $channel [canary_block $::bench]
+    set branches [canary_block $::bench]
+    if {![regsub -line {^(ecanary canary 0 vdd 0) 1$} $branches "\\1 $gain" branches]} {
+        error "no copy of the supply in the branches"
+    }
+    puts $channel $branches
     puts $channel $extra
     puts $channel ".control\n$before\n$block\n.endc\n.end"
     close $channel
@@ -150,6 +156,58 @@ test canary-2.5 {the sweep's operating point follows an alter of the supply} -bo
     expr {[lindex $currents 1] > [lindex $currents 3] * 1.1}
 } -result 1
 
+# The supply at which the point was solved (doc/design_review.rst, L9)
+# ngspice's transient fallback scales every source by (1 - cos(pi t / ramp))/2 up to its end and
+# leaves the last factor in place; "optran 0 0 0" sends every operating point to the fallback.
+set fallback_1u "optran 0 0 0 100n 10u 1u\nop\noptran 1 1 1 100n 10u 0"
+set fallback_10u "optran 0 0 0 100n 10u 10u\nop\noptran 1 1 1 100n 10u 0"
+set probe_op_sag "let sag = abs(1 - v(canary)/@vdd\[dc\])\necho \"sag = \$&sag\""
+set probe_ac_sag "let sag = abs(1 - (@dcanarya\[id\]*100e6 + @dcanarya\[vd\])/@vdd\[dc\])\necho \"sag = \$&sag\""
+
+test canary-5.1 {after a fallback whose 1 us ramp ends at zero, the next point has no supply and the branches agree} -body {
+    set output [run_block zero_probe "$fallback_1u\nop\n$probe_op\nprint v(canary)"]
+    # the lag passes the first test of the blocks, and the copy of the supply reads no volt
+    list [expr {[printed $output lag] < 1e-4}] [expr {abs([printed $output v\\(canary\\)]) < 1e-6}]
+} -result {1 1}
+
+test canary-5.2 {that point fails every try of the operating-point block} -body {
+    tally [run_block zero_op $op_block $fallback_1u]
+} -result {3 1 0}
+
+test canary-5.3 {and every try of the sweep's block} -body {
+    tally [run_block zero_ac $ac_block $fallback_1u]
+} -result {3 1 0}
+
+test canary-5.4 {a ramp over the whole 10 us of the fallback ends at full supply, and the next point passes} -body {
+    list [tally [run_block full_op $op_block $fallback_10u]] [tally [run_block full_ac $ac_block $fallback_10u]]
+} -result {{0 0 0} {0 0 0}}
+
+test canary-5.5 {a supply 1.02 % low or high fails every try, 0.98 % passes, at an operating point} -body {
+    set found {}
+    foreach gain {0.9898 0.9902 1.0098 1.0102} {
+        lappend found $gain [tally [run_block op_gain_$gain $op_block "" "" $gain]]
+    }
+    set found
+} -result {0.9898 {3 1 0} 0.9902 {0 0 0} 1.0098 {0 0 0} 1.0102 {3 1 0}}
+
+test canary-5.6 {the same bounds in a sweep, where the supply comes from the fast branch} -body {
+    set found {}
+    foreach gain {0.9898 0.9902 1.0098 1.0102} {
+        lappend found $gain [tally [run_block ac_gain_$gain $ac_block "" "" $gain]]
+    }
+    set found
+} -result {0.9898 {3 1 0} 0.9902 {0 0 0} 1.0098 {0 0 0} 1.0102 {3 1 0}}
+
+test canary-5.7 {both readings against the hand value: a supply at 0.9 of the source is 0.1 off, 1.1 too} -body {
+    set found {}
+    foreach gain {0.9 1.1} {
+        set op [printed [run_block hand_op_$gain "option gmin=1e-10\nop\n$probe_op_sag" "" "" $gain] sag]
+        set ac [printed [run_block hand_ac_$gain "option gmin=1e-10\nac lin 1 1meg 1meg\n$probe_ac_sag" "" "" $gain] sag]
+        lappend found [expr {abs($op - 0.1) < 1e-4}] [expr {abs($ac - 0.1) < 1e-3}]
+    }
+    set found
+} -result {1 1 1 1}
+
 # Missing or garbled input
 test canary-3.1 {a bench without the branches fails} -body {
     canary_block "TTD\nop\n"
@@ -158,6 +216,23 @@ test canary-3.1 {a bench without the branches fails} -body {
 test canary-3.2 {a bench without the retry block fails} -body {
     retry_block "TTD\nset done = 0\nop\n"
 } -returnCodes error -result {no retry block in the bench}
+
+test canary-3.4 {a retry block in a deck whose supply is not named vdd makes ngspice fail} -body {
+    set deck [file join $work novdd.sp]
+    set channel [open $deck w]
+    puts $channel "* no vdd\nvsupply vdd 0 1.2\n[canary_block $bench]\n.control\n$op_block\n$ac_block\n.endc\n.end"
+    close $channel
+    catch {exec ngspice -b $deck 2>@1} output
+    tally $output
+} -result {6 1 1}
+
+test canary-3.5 {branches fed from anything but a copy of the supply fail} -body {
+    set saved $bench
+    set bench [string map {"ecanary canary 0 vdd 0 1" "ecanary canary 0 vref 0 1"} $bench]
+    catch {run_block nocopy $op_block} result
+    set bench $saved
+    set result
+} -result {no copy of the supply in the branches}
 
 test canary-3.3 {a retry block without the branches makes ngspice fail} -body {
     set deck [file join $work nobranches.sp]
@@ -177,9 +252,20 @@ test canary-4.1 {each analysis of the cell's benches sits in a retry block} -bod
         canary_block $text
         set analyses [regexp -all -line {^\s*(ac lin |tran (?!.* uic$)|op$)} $text]
         set retries [regexp -all -line {^\s*foreach gtry 1e-10 3e-11 3e-10$} $text]
-        lappend found $name $analyses $retries
+        set supplies [regexp -all -line {^\s*if (skew < 1e-3|lag < 1e-4) & sag < 1e-2$} $text]
+        lappend found $name $analyses $retries $supplies
     }
     set found
-} -result {ac 4 4 vdd 1 1 level 1 1 temp 1 1 op 2 2 settle 2 2 startup 1 1 bias 1 1}
+} -result {ac 4 4 4 vdd 1 1 1 level 1 1 1 temp 1 1 1 op 2 2 2 settle 2 2 2 startup 1 1 1 bias 1 1 1}
+
+test canary-4.2 {each bench of the whole cell starts the search with the start-up node at 10 mV} -body {
+    # doc/design_review.rst, L8; the bias bench runs ttd_bias alone, where the node is s
+    set found {}
+    foreach name {ac vdd level temp op settle startup} {
+        set text [read_text [file join $root ttd benches $name.sp]]
+        lappend found $name [regexp -all -line {^\.nodeset v\(xdut\.xbias_s\)=0\.01$} $text]
+    }
+    set found
+} -result {ac 1 vdd 1 level 1 temp 1 op 1 settle 1 startup 1}
 
 tcltest::cleanupTests

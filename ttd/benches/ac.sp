@@ -30,6 +30,10 @@ vout sense out 0
 * stepping method fails, ngspice takes the end of a short transient from zero instead, and there
 * the slow branch lags far behind (doc/design_review.rst, L6). A sweep whose operating point
 * lags is run again at another gmin.
+* The fast branch also gives the supply that the point was solved at: its current through
+* 100 Mohm plus its diode voltage. After a transient fallback ngspice can leave every source
+* scaled down for the analyses that follow, and a sweep whose supply is more than 1 % off the
+* source's value is run again too (doc/design_review.rst, L9).
 ecanary canary 0 vdd 0 1
 rcanarya canary cana 100meg
 dcanarya cana 0 dcanary
@@ -65,10 +69,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
       option gmin=$gtry
       ac lin 3 9.95meg 10.05meg
       let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
-      if skew < 1e-3
+      let sag = abs(1 - (@dcanarya[id]*100e6 + @dcanarya[vd])/@vdd[dc])
+      if skew < 1e-3 & sag < 1e-2
         set done = 1
       else
-        echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+        echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one, its supply by $&sag of one"
       end
     end
   end
@@ -102,10 +107,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
         option gmin=$gtry
         ac lin 3 0.995meg 1.005meg
         let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
-        if skew < 1e-3
+        let sag = abs(1 - (@dcanarya[id]*100e6 + @dcanarya[vd])/@vdd[dc])
+        if skew < 1e-3 & sag < 1e-2
           set done = 1
         else
-          echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+          echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one, its supply by $&sag of one"
         end
       end
     end
@@ -129,10 +135,11 @@ foreach gtry 1e-10 3e-11 3e-10
     option gmin=$gtry
     ac lin 807 0.995meg 5.025meg
     let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
-    if skew < 1e-3
+    let sag = abs(1 - (@dcanarya[id]*100e6 + @dcanarya[vd])/@vdd[dc])
+    if skew < 1e-3 & sag < 1e-2
       set done = 1
     else
-      echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+      echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one, its supply by $&sag of one"
     end
   end
 end
@@ -183,10 +190,11 @@ foreach gtry 1e-10 3e-11 3e-10
     option gmin=$gtry
     ac lin 608 19.9meg 50.25meg
     let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
-    if skew < 1e-3
+    let sag = abs(1 - (@dcanarya[id]*100e6 + @dcanarya[vd])/@vdd[dc])
+    if skew < 1e-3 & sag < 1e-2
       set done = 1
     else
-      echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+      echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one, its supply by $&sag of one"
     end
   end
 end

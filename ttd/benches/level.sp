@@ -31,6 +31,10 @@ vout sense out 0
 * stepping method fails, ngspice takes the end of a short transient from zero instead, and there
 * the slow branch lags far behind (doc/design_review.rst, L6). A sweep whose operating point
 * lags is run again at another gmin.
+* The fast branch also gives the supply that the point was solved at: its current through
+* 100 Mohm plus its diode voltage. After a transient fallback ngspice can leave every source
+* scaled down for the analyses that follow, and a sweep whose supply is more than 1 % off the
+* source's value is run again too (doc/design_review.rst, L9).
 ecanary canary 0 vdd 0 1
 rcanarya canary cana 100meg
 dcanarya cana 0 dcanary
@@ -70,10 +74,11 @@ foreach shift -0.05 0.05
         option gmin=$gtry
         ac lin 1 10meg 10meg
         let skew = abs(@dcanarya[id] - @dcanaryb[id])/@dcanarya[id]
-        if skew < 1e-3
+        let sag = abs(1 - (@dcanarya[id]*100e6 + @dcanarya[vd])/@vdd[dc])
+        if skew < 1e-3 & sag < 1e-2
           set done = 1
         else
-          echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one"
+          echo "no DC operating point at gmin $gtry, the canary currents differ by $&skew of one, its supply by $&sag of one"
         end
       end
     end

@@ -40,6 +40,10 @@ vout sense out 0
 * stepping method fails, ngspice takes the end of a short transient from zero instead, and there
 * the slow branch lags far behind (doc/design_review.rst, L6). An analysis whose operating point
 * lags is run again at another gmin.
+* The copy of vdd also gives the supply that the point was solved at. After a transient
+* fallback ngspice can leave every source scaled down for the analyses that follow, and a point
+* whose supply is more than 1 % off the source's value is solved again too
+* (doc/design_review.rst, L9).
 ecanary canary 0 vdd 0 1
 rcanarya canary cana 100meg
 dcanarya cana 0 dcanary
@@ -70,10 +74,11 @@ foreach bits 0 1
         option gmin=$gtry
         op
         let lag = abs(v(cana) - v(canb))
-        if lag < 1e-4
+        let sag = abs(1 - v(canary)/@vdd[dc])
+        if lag < 1e-4 & sag < 1e-2
           set done = 1
         else
-          echo "no DC operating point at gmin $gtry, the canary lags by $&lag V"
+          echo "no DC operating point at gmin $gtry, the canary lags by $&lag V, its supply is off by $&sag of one"
         end
       end
     end
@@ -102,10 +107,11 @@ foreach bits 0 1
         option gmin=$gtry
         tran 0.1n 1u 0 0.2n
         let lag = abs(v(cana)[0] - v(canb)[0])
-        if lag < 1e-4
+        let sag = abs(1 - v(canary)[0]/@vdd[dc])
+        if lag < 1e-4 & sag < 1e-2
           set done = 1
         else
-          echo "no DC operating point at gmin $gtry, the canary lags by $&lag V"
+          echo "no DC operating point at gmin $gtry, the canary lags by $&lag V, its supply is off by $&sag of one"
         end
       end
     end

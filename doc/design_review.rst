@@ -588,7 +588,15 @@ from ``signoff run signoff/ttd.toml`` on the schematic at the commit that closes
        (4.1). The ``.ci/run`` of the final commit of this stop.
      - open: at ff_cold dynamic gmin stepping still fails on some operating points of the mismatch
        runs, and true gmin or source stepping then converges; a failure of every method is rarer,
-       not ruled out, and only whole runs of the table show it.
+       not ruled out, and only whole runs of the table show it. The ramped fallback does not
+       always end either. With every operating point of the ``level`` bench sent to it
+       (``optran 1 0 0 100n 10u 10u``, one extraction), 66 of 66 fallbacks ended at tt and 66 of
+       66 at ss_hot, but at ff_cold the fourth failed with singular matrices at the base nodes of
+       the shorted dummy npn13G2. A lone npn13G2 at zero bias makes every ramped fallback of a
+       small deck fail at 27 °C and 125 °C, and the unramped one ends. On the ten ff_cold runs of
+       the old settings above, the ramp of row L9 ended 12 of 17 fallbacks (five runs void), the
+       unramped fallback 23 of 25 (two void); on the two points of the present settings that
+       failed every method, the ramp ended both and the unramped fallback neither.
    * - L9
      - In the project's CI run of commit 95fa5e2 the ``level`` bench at tt printed −15.30 dB at
        17 of its 22 points, against at least −1 dB. At code 5, with ``out`` 50 mV below ``vcm``,

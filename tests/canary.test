@@ -82,8 +82,16 @@ proc printed {output name} {
 set bench [read_text [file join $root ttd benches op.sp]]
 set op_block [retry_block $bench]
 set ac_block [retry_block [read_text [file join $root ttd benches ac.sp]]]
-set probe_op "let lag = abs(v(cana) - v(canb))\necho \"lag = \$&lag\""
-set probe_ac "let skew = abs(@dcanarya\[id\] - @dcanaryb\[id\])/@dcanarya\[id\]\necho \"skew = \$&skew\""
+
+# A figure of a retry block, "let NAME = ...", as the block computes it, and a line that prints it
+proc probe {block name} {
+    if {![regexp -line "^\\s*(let $name = .*)\$" $block -> line]} {
+        error "no $name in the retry block"
+    }
+    return "$line\necho \"$name = \$&$name\""
+}
+set probe_op [probe $op_block lag]
+set probe_ac [probe $ac_block skew]
 
 # The current into the slow branch that moves it by just past and just short of each bound.
 # The diode branch is linear over 0.1 mV, so 10 pA sets the scale.
@@ -161,8 +169,8 @@ test canary-2.5 {the sweep's operating point follows an alter of the supply} -bo
 # leaves the last factor in place; "optran 0 0 0" sends every operating point to the fallback.
 set fallback_1u "optran 0 0 0 100n 10u 1u\nop\noptran 1 1 1 100n 10u 0"
 set fallback_10u "optran 0 0 0 100n 10u 10u\nop\noptran 1 1 1 100n 10u 0"
-set probe_op_sag "let sag = abs(1 - v(canary)/@vdd\[dc\])\necho \"sag = \$&sag\""
-set probe_ac_sag "let sag = abs(1 - (@dcanarya\[id\]*100e6 + @dcanarya\[vd\])/@vdd\[dc\])\necho \"sag = \$&sag\""
+set probe_op_sag [probe $op_block sag]
+set probe_ac_sag [probe $ac_block sag]
 
 test canary-5.1 {after a fallback whose 1 us ramp ends at zero, the next point has no supply and the branches agree} -body {
     set output [run_block zero_probe "$fallback_1u\nop\n$probe_op\nprint v(canary)"]
@@ -233,6 +241,10 @@ test canary-3.5 {branches fed from anything but a copy of the supply fail} -body
     set bench $saved
     set result
 } -result {no copy of the supply in the branches}
+
+test canary-3.6 {a retry block without the figure asked for fails} -body {
+    probe "set done = 0\nop\n" sag
+} -returnCodes error -result {no sag in the retry block}
 
 test canary-3.3 {a retry block without the branches makes ngspice fail} -body {
     set deck [file join $work nobranches.sp]
